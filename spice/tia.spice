@@ -10,12 +10,14 @@ XM1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=34 ad=49.3 as=49.3
 XM2 out vbc d1 vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=34 ad=49.3 as=49.3 pd=189.7 ps=189.7
 
 * load split at the tap: Rb 150 ohm below, Ra 350 ohm above, tap ratio 0.7
-* Wide stripes keep the tap's mismatch under the pedestal.
-XRb out tap vss sky130_fd_pr__res_high_po w=10 l=3.3
-XRa tap l vss sky130_fd_pr__res_high_po w=10 l=9.5
+* Two widest generator stripes in parallel for each keep the tap's mismatch under the pedestal.
+XRb1 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.0
+XRb2 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.0
+XRa1 tap l vss sky130_fd_pr__res_high_po_5p73 l=11.05
+XRa2 tap l vss sky130_fd_pr__res_high_po_5p73 l=11.05
 
-* feedback, 1.2 kohm, with Cf of 20 fF for phase margin at ff_cold
-XRf out fb vss sky130_fd_pr__res_high_po w=2 l=6.15
+* feedback, 1.5 kohm for noise, with Cf of 20 fF for phase margin at ff_cold
+XRf out fb vss sky130_fd_pr__res_high_po_2p85 l=11.9
 XCf out fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends tia

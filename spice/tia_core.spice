@@ -14,7 +14,9 @@ XCdum ref vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * cascode replica, 20 uA: ibc (the cascode gate) sits 0.3 V above VGS2 so that M1 keeps its VDS
 XM2r ibc ibc rep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1 ad=0.46 as=0.46 pd=2.2 ps=2.2
-XRrep rep vss vss sky130_fd_pr__res_high_po w=1 l=45
+* 15 kohm in two series stripes of a generator width
+XRrep1 rep mid_rep vss sky130_fd_pr__res_high_po_1p41 l=31.35
+XRrep2 mid_rep vss vss sky130_fd_pr__res_high_po_1p41 l=31.35
 * 200 fF on the cascode gate holds it against coupling from both TIA outputs
 XCbc ibc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
