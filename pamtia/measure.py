@@ -63,7 +63,7 @@ def _check_sweep(frequency):
         raise MeasureError("frequency sweep must be positive and rising")
 
 
-# AC: transimpedance, bandwidth, peaking
+# AC: transimpedance, bandwidth, peaking, rise
 
 def transimpedance(voutp, voutn):
     return voutp - voutn
@@ -92,7 +92,18 @@ def ac_figures(frequency, zt, reference=10e6):
         "zt_dbohm": float(reference_db),
         "bw_mhz": float(bandwidth / 1e6),
         "peaking_db": float(np.max(band_db) - reference_db),
+        "rise_db": rise_past_edge(band_db, reference_db),
     }
+
+
+def rise_past_edge(band_db, reference_db, edge=1.0):
+    """Largest climb of the response, from any point past its first fall by edge dB to any
+    higher frequency; 0 when it only falls."""
+    fallen = np.nonzero(band_db < reference_db - edge)[0]
+    if len(fallen) == 0:
+        raise MeasureError(f"response never falls {edge:g} dB below its 10 MHz value")
+    tail = band_db[fallen[0]:]
+    return float(np.max(tail - np.minimum.accumulate(tail)))
 
 
 # THD of a sine
@@ -256,7 +267,7 @@ def _differential(plot):
 def run_ac(folder, args):
     plot = _read(folder, "ac.raw")
     figures = ac_figures(plot["frequency"], transimpedance(plot["v(outp)"], plot["v(outn)"]))
-    return [(name, figures[name]) for name in ("zt_dbohm", "bw_mhz", "peaking_db")]
+    return [(name, figures[name]) for name in ("zt_dbohm", "bw_mhz", "peaking_db", "rise_db")]
 
 
 def run_thd(folder, args):

@@ -130,6 +130,87 @@ def test_ac_fails_on_nan():
         measure.ac_figures(frequency, zt)
 
 
+# Rise past the 1 dB edge
+
+def shaped(corners, start=1.3e6, stop=2e10):
+    """Response whose dB value runs straight in log frequency between the corners, each
+    of which is also a sweep point."""
+    corner_frequency, corner_db = (np.array(values, float) for values in zip(*corners))
+    frequency = np.union1d(sweep(start, stop), corner_frequency)
+    db = np.interp(np.log10(frequency), np.log10(corner_frequency), corner_db)
+    return frequency, 1800 * 10 ** (db / 20)
+
+
+def rise(corners):
+    return measure.ac_figures(*shaped(corners))["rise_db"]
+
+
+@pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 1.0])
+def test_rise_of_a_clean_two_pole_is_zero(quality):
+    # Q of 1 peaks 1.25 dB before the edge, which must not count
+    frequency = sweep(per_decade=100)
+    result = measure.ac_figures(frequency, two_pole(frequency, 1800, 1e9, quality))
+    assert result["rise_db"] == 0.0
+
+
+def test_rise_of_a_known_resonance():
+    corners = [(1e6, 0), (1e7, 0), (1e9, -0.5), (2e9, -3), (3e9, -4), (3.6e9, -1.5),
+               (5e9, -10), (1e11, -60)]
+    assert rise(corners) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_rise_between_the_1db_and_3db_edges_counts():
+    corners = [(1e6, 0), (1e7, 0), (1e9, -0.5), (1.5e9, -2), (2e9, -0.8), (3e9, -6),
+               (1e11, -60)]
+    assert rise(corners) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_rise_before_the_1db_edge_does_not_count():
+    corners = [(1e6, 0), (1e7, 0), (3e8, -0.8), (5e8, 0.3), (1e9, -0.5), (2e9, -5),
+               (1e11, -60)]
+    assert rise(corners) == 0.0
+
+
+def test_rise_is_taken_from_the_lowest_point_before_it():
+    # two climbs, 0.6 dB and from -5 to -2 dB; the small bump at -3.5 dB is passed over
+    corners = [(1e6, 0), (1e7, 0), (1e9, -2), (1.2e9, -1.4), (2e9, -4), (2.2e9, -3.5),
+               (2.5e9, -5), (3e9, -2), (5e9, -12), (1e11, -60)]
+    assert rise(corners) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_rise_of_a_resonance_past_the_3db_edge():
+    # a pole pair at 1.6 GHz with a tank at 3.6 GHz on top, as the coils' self-resonance gives
+    frequency = sweep(per_decade=2000)
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * 3.6e9
+    tank = (s ** 2 + s * w / 2 + w ** 2) / (s ** 2 + s * w / 8 + w ** 2)
+    zt = two_pole(frequency, 1800, 1.6e9, 1 / math.sqrt(2)) * tank
+    db = 20 * np.log10(np.abs(zt / 1800))
+    dip = np.argmin(np.where((frequency > 1.6e9) & (frequency < 3.6e9), db, np.inf))
+    peak = np.argmax(np.where(frequency > frequency[dip], db, -np.inf))
+    assert db[dip] < -3 < db[peak]
+    result = measure.ac_figures(frequency, zt)
+    assert result["rise_db"] == pytest.approx(db[peak] - db[dip], abs=1e-6)
+    assert result["rise_db"] == pytest.approx(5.33, abs=0.01)
+    assert result["bw_mhz"] < frequency[dip] / 1e6
+
+
+def test_rise_fails_on_nan_past_the_edge():
+    frequency, zt = shaped([(1e6, 0), (1e7, 0), (2e9, -4), (3e9, -2), (1e11, -60)])
+    zt[np.searchsorted(frequency, 2.5e9)] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        measure.ac_figures(frequency, zt)
+
+
+def test_rise_fails_without_a_1db_fall():
+    frequency = sweep()
+    with pytest.raises(MeasureError):
+        measure.ac_figures(frequency, np.full(len(frequency), 1800.0))
+    band_db = np.array([66.0, 65.8, 65.5, 65.2])
+    with pytest.raises(MeasureError, match="1 dB"):
+        measure.rise_past_edge(band_db, 66.0)
+
+
 # THD
 
 def uneven_time(stop, step, seed=1):
@@ -409,7 +490,20 @@ def test_cli_ac(tmp_path):
     result = dict(figures(cli("ac", env_dir=tmp_path)))
     assert result["zt_dbohm"] == pytest.approx(65.1, abs=0.05)
     assert result["bw_mhz"] == pytest.approx(1000, rel=0.005)
-    assert list(result) == ["zt_dbohm", "bw_mhz", "peaking_db"]
+    assert result["rise_db"] == 0.0
+    assert list(result) == ["zt_dbohm", "bw_mhz", "peaking_db", "rise_db"]
+
+
+def test_cli_ac_prints_the_rise(tmp_path):
+    frequency, zt = shaped([(1e6, 0), (1e7, 0), (1e9, -0.5), (2e9, -3), (3e9, -4),
+                            (3.6e9, -1.5), (5e9, -10), (1e11, -60)], stop=2e10)
+    write_ascii_raw(tmp_path / "ac.raw", "AC Analysis",
+                    {"frequency": frequency.astype(complex), "v(outp)": 0.9 - zt / 2 + 0j,
+                     "v(outn)": 0.9 + zt / 2 + 0j})
+    result = dict(figures(cli("ac", env_dir=tmp_path)))
+    assert result["rise_db"] == pytest.approx(2.5, abs=1e-4)
+    assert result["peaking_db"] == pytest.approx(0, abs=1e-4)
+    assert result["bw_mhz"] == pytest.approx(2000, rel=1e-4)
 
 
 def test_cli_thd(tmp_path):
