@@ -91,9 +91,9 @@ class GeometryError(ValueError):
 class Geometry:
     """Spiral dimensions in um."""
 
-    turns: float = 1.875
-    outer: float = 502.0
-    width: float = 30.0
+    turns: float = 3.875
+    outer: float = 352.0
+    width: float = 22.0
     spacing: float = 2.0
     shape: str = "octagon"
     shunt: bool = True
@@ -141,6 +141,11 @@ class Geometry:
     @property
     def length(self):
         return PERIMETER_PER_DIAMETER[self.shape] * self.turns * self.average
+
+    @property
+    def area(self):
+        """Square footprint in um^2, the outer diameter on each side."""
+        return self.outer ** 2
 
     @property
     def crossings(self):
@@ -469,6 +474,7 @@ def summary(model):
     rows += [(f"Q at 1 GHz, {t:g} C", model.quality(temperature=t), "")
              for t in (0.0, NOMINAL_TEMPERATURE, 100.0)]
     rows.append(("self-resonance", model.self_resonance() / 1e9, "GHz"))
+    rows.append(("footprint", model.geometry.area / 1e6, "mm^2"))
     return "\n".join(f"{name:<20} {value:.4g} {unit}".rstrip() for name, value, unit in rows)
 
 

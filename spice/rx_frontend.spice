@@ -8,11 +8,11 @@
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
 .subckt rx_open vdd vss pd sink fb ref fbr ota int outp outn
 
-Xcore vdd vss pd fb ref fbr outp outn lm lr lp ln ibc ipa tia_core
+* TIA loads (lm, lr) tied to vdd: a coil there earns under 1 % of bandwidth at ss_hot, and
+* its self-resonance lifts the response at ff_cold (doc/notes/coil_tia_load_resonance.rst).
+Xcore vdd vss pd fb ref fbr outp outn vdd vdd lp ln ibc ipa tia_core
 
-* one coil geometry for all four loads
-Xcoil_m vdd lm vss coil
-Xcoil_r vdd lr vss coil
+* post-amplifier loads
 Xcoil_p vdd lp vss coil
 Xcoil_n vdd ln vss coil
 

@@ -90,11 +90,19 @@ def test_series_and_parallel_temperature_coefficients():
 
 def test_default_coil():
     model = coil.build()
-    assert 2.9e-9 < model.ls < 3.1e-9
-    assert model.quality(1e9, 27.0) >= 9.0
+    assert 4.9e-9 < model.ls < 5.1e-9
+    assert model.quality(1e9, 27.0) >= 8.5
     assert model.rm * model.rf / (model.rm + model.rf) == pytest.approx(model.rdc, rel=1e-5)
     assert model.quality(1e9, 0.0) > model.quality(1e9, 27.0) > model.quality(1e9, 100.0)
     assert model.self_resonance() > 3e9
+    assert model.geometry.area < 0.125e6
+
+
+def test_self_resonance_of_an_lc():
+    # Y11 with port 2 grounded is Ls with Cox + Cs across it, the shield's Rsi being small
+    model = coil.build()
+    expected = 1 / (2 * math.pi * math.sqrt(model.ls * (model.cox + model.cs)))
+    assert model.self_resonance() == pytest.approx(expected, rel=0.02)
 
 
 def test_shield_keeps_substrate_loss_out():
