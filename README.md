@@ -88,11 +88,18 @@ The bias block sources 20 uA into ibc (the cascode-gate replica in
 tia_core), 100 uA into ipa (mirrored ten times into each post-amplifier
 tail), 10 uA into iota (the OTA) and 30 uA into iped (the pedestal sink).
 
-The coil is a 3 nH octagonal spiral, 1.875 turns and 502 um across, on met5
-shunted by met4 over a patterned poly shield, with Q of 9.0 at 1 GHz and
-27 C. The metal's temperature coefficient acts in every bench, so Q falls to
-7.6 at 100 C, while the Q row is judged at 27 C. `python3 -m pamtia.coil --help` lists the geometry options, and
-doc/notes/coil_sizing_in_place.rst gives the sizing runs.
+Two coils peak the post-amplifier loads (lp, ln). Each is a 5 nH octagonal
+spiral of 3.875 turns, 352 um across and 22 um wide, on met5 shunted by met4
+over a patterned poly shield, with Q of 8.57 at 1 GHz and 27 C and a
+self-resonance of 3.15 GHz. The two take 0.25 mm² as 352 um squares. The TIA
+loads (lm, lr) are tied to vdd in rx_open, because a coil there earned under
+1 % of bandwidth at ss_hot and its resonance lifted the response at ff_cold.
+The metal's temperature coefficient acts in every bench, so Q falls to 7.2 at
+100 C, while the Q row is judged at 27 C. These coil figures are printed by
+`python3 -m pamtia.coil --out build/coil/coil.spice` on commit d29cfc8.
+`python3 -m pamtia.coil --help` lists the geometry options,
+doc/notes/coil_sizing_in_place.rst gives the sizing runs and
+doc/notes/coil_tia_load_resonance.rst the resonance.
 
 ## Layout of the repository
 
