@@ -390,8 +390,8 @@ commit d29cfc8 with the TIA's Cf drawn smaller (``XCf`` of spice/tia.spice,
    * - 2 x 2 um, 4.5 nH (342 um)
      - 1628 MHz
      - 0.53 dB
-     - not run
-     - not run
+     - 68.0 deg
+     - 270.8 nA
 
 The first cut was sized the same way on copies of commit 87d2188 (2 to 4 nH,
 each the geometry of ``--inductance L --q-min 9``), when the core had another
