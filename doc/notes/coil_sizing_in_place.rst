@@ -345,6 +345,17 @@ Each candidate went in place on a copy of commit d29cfc8:
      - 2.88 dB
      - 0 dB
 
+A first sweep used the generator's own picks (``--inductance L --q-min 8.5``,
+1.875 turns at 2 nH, 2.875 turns from 3 to 6 nH, 3.875 turns at 8 nH) on scratch
+copies of the netlists of commit 6a410fa,
+through a configuration that includes signoff/tia.limits.toml and lists the
+copies, at ss_hot, tt and ff_cold and iavg 0. At all four loads the rise at
+ff_cold was 0.03 dB at 2 nH and 1.21 dB at 3 nH, and the peaking 1.69 dB at
+4 nH and 8.24 dB at 8 nH. At the post-amplifier loads alone ss_hot reached
+1353, 1378, 1409, 1452 and 1682 MHz for 3, 4, 5, 6 and 8 nH, with ff_cold
+peaking of 0 dB up to 5 nH, 1.63 dB at 6 nH and 4.10 dB at 8 nH. The table
+above repeats the useful ones on copies of d29cfc8.
+
 One geometry at all four loads passes the rise and peaking rows only at 2 nH,
 for 3 % at ss_hot in 0.63 mm². A second geometry at the TIA loads (1.5 nH, its
 resonance at 6 GHz) adds 0.4 % at ss_hot for another 0.25 mm².
