@@ -91,6 +91,8 @@ class GeometryError(ValueError):
 class Geometry:
     """Spiral dimensions in um."""
 
+    # post-amplifier load: 5 nH, the narrowest trace for Q 8.5, and 3.875 turns for
+    # the smallest footprint at that capacitance
     turns: float = 3.875
     outer: float = 352.0
     width: float = 22.0
