@@ -309,7 +309,8 @@ def run_hd3(folder, args):
 
 def run_coil(folder, args):
     plot = _read(folder, "coil.raw")
-    return [("q_1ghz", coil_q(plot["frequency"], -plot["i(vcoil)"]))]
+    return [("q_1ghz", coil_q(plot["frequency"], -plot[f"i({source})"]))
+            for source in args.sources]
 
 
 KINDS = {"ac": run_ac, "thd": run_thd, "hd3": run_hd3, "eye": run_eye, "loop": run_loop,
@@ -328,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--repeats", type=int, default=2)
     parser.add_argument("--probes", nargs="+", default=["tian"])
     parser.add_argument("--files", nargs="+", default=["hd3.raw"])
+    parser.add_argument("--sources", nargs="+", default=["vcoil"])
     args = parser.parse_args(argv)
 
     if not args.dir:

@@ -3,14 +3,17 @@
 .include dcoc.spice
 .include bias.spice
 .include coil.spice
+.include coil_tia.spice
 
 * Loops open at port pairs: offset loop (sink, pd), TIA loops (fb, pd) and
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
 .subckt rx_open vdd vss pd sink fb ref fbr ota int outp outn
 
-* TIA loads (lm, lr) tied to vdd: a coil there earns under 1 % of bandwidth at ss_hot, and
-* its self-resonance lifts the response at ff_cold (doc/notes/coil_tia_load_resonance.rst).
-Xcore vdd vss pd fb ref fbr outp outn vdd vdd lp ln ibc ipa tia_core
+Xcore vdd vss pd fb ref fbr outp outn lm lr lp ln ibc ipa tia_core
+
+* TIA loads: a small coil whose self-resonance stays far above the response
+Xcoil_m vdd lm vss coil_tia
+Xcoil_r vdd lr vss coil_tia
 
 * post-amplifier loads
 Xcoil_p vdd lp vss coil

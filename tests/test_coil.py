@@ -151,6 +151,16 @@ def test_committed_file_is_the_default_output(tmp_path):
     assert out.read_bytes() == (ROOT / "spice" / "coil.spice").read_bytes()
 
 
+def test_committed_tia_coil_is_its_named_output(tmp_path):
+    out = tmp_path / "coil_tia.spice"
+    assert coil.main(["--out", str(out), "--name", "coil_tia", "--turns", "1.75",
+                      "--outer", "338", "--width", "48"]) == 0
+    text = out.read_text()
+    assert ".subckt coil_tia p1 p2 sub" in text and text.rstrip().endswith(".ends coil_tia")
+    assert "--name coil_tia; do not edit" in text.splitlines()[0]
+    assert out.read_bytes() == (ROOT / "spice" / "coil_tia.spice").read_bytes()
+
+
 def test_first_line_names_the_command(tmp_path):
     out = tmp_path / "coil.spice"
     assert coil.main(["--out", str(out), "--turns", "2.5", "--outer", "350"]) == 0

@@ -473,6 +473,25 @@ def test_coil_q_from_ngspice(ngspice):
     assert result == [("q_1ghz", pytest.approx(2 * math.pi * 1e9 * 3e-9 / 2.3, rel=0.002))]
 
 
+def test_coil_q_of_each_coil_in_its_order(ngspice):
+    folder = ngspice("coil_two.cir")
+    first = 2 * math.pi * 1e9 * 3e-9 / 2.3
+    second = 2 * math.pi * 1e9 * 1e-9 / 0.5
+    result = figures(cli("coil", "--sources", "vcoil", "vtia", env_dir=folder))
+    assert result == [("q_1ghz", pytest.approx(first, rel=0.002)),
+                      ("q_1ghz", pytest.approx(second, rel=0.002))]
+    result = figures(cli("coil", "--sources", "vtia", "vcoil", env_dir=folder))
+    assert result == [("q_1ghz", pytest.approx(second, rel=0.002)),
+                      ("q_1ghz", pytest.approx(first, rel=0.002))]
+
+
+def test_coil_q_fails_on_a_missing_coil(ngspice):
+    folder = ngspice("coil_rl.cir")
+    result = cli("coil", "--sources", "vcoil", "vtia", env_dir=folder)
+    assert result.returncode != 0
+    assert "i(vtia)" in result.stderr and result.stdout == ""
+
+
 def test_coil_q_fails_outside_sweep():
     frequency = np.logspace(7, 8.9, 20)
     with pytest.raises(MeasureError, match="outside"):
