@@ -96,8 +96,10 @@ ss_hot, and that is what they are sized for.
 Fix
 ---
 
-The coils go on the post-amplifier loads only (the TIA loads are tied to vdd,
-see doc/notes/coil_tia_load_resonance.rst). The inductance is capped by
+The sized coil goes on the post-amplifier loads. The TIA loads carry the small
+coil_tia of 1 nH, whose resonance stays far above the response (design note
+"Coils on the TIA loads lifted the response 1.8 dB at ff_cold"). The
+inductance is capped by
 peaking at ff_cold, where the TIA is fastest and the post-amplifier's lift
 shows in the band. The candidates came from the generator
 (``python3 -m pamtia.coil --out build/c.spice --turns T --outer D --width W`` on

@@ -45,7 +45,13 @@ inside the loop (doc/notes/coil_sizing_in_place.rst).
 Fix
 ---
 
-rx_open ties lm and lr to vdd, and only the two post-amplifier loads carry a
-coil. The rise is 0 dB at every corner and at both photocurrents on commit
-d29cfc8. The new row ``rise`` in signoff/tia.toml holds the climb to at most
-1 dB, so that a resonance past the band edge can no longer pass as bandwidth.
+The post-amplifier loads carry the 5 nH coil, and the TIA loads a second
+generated cell, coil_tia, of 1 nH (1.75 turns, 338 um across, 48 um wide,
+Q 8.52 at 1 GHz) whose self-resonance of 6.8 GHz lies far above the response.
+It keeps the TIA's shunt-peaked load while leaving the response as it was
+without a TIA coil. On commit 67a4069 (``signoff sim signoff/tia.toml ac
+--corner tt,ss_hot,ss_cold,ff_cold``) the rise is 0 dB at every corner and at
+both photocurrents, the peaking at most 0.14 dB (ff_cold), and the ss_hot
+bandwidth 1405 MHz against 1402 MHz with the TIA loads tied to vdd. The new
+row ``rise`` holds the climb to at most 1 dB, so that a resonance past the
+band edge can no longer pass as bandwidth.
