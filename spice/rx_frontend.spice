@@ -3,6 +3,7 @@
 .include dcoc.spice
 .include bias.spice
 .include coil.spice
+.include coil_tia.spice
 
 * Loops open at port pairs: offset loop (sink, pd), TIA loops (fb, pd) and
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
@@ -10,9 +11,11 @@
 
 Xcore vdd vss pd fb ref fbr outp outn lm lr lp ln ibc ipa tia_core
 
-* one coil geometry for all four loads
-Xcoil_m vdd lm vss coil
-Xcoil_r vdd lr vss coil
+* TIA loads: a small coil whose self-resonance stays far above the response
+Xcoil_m vdd lm vss coil_tia
+Xcoil_r vdd lr vss coil_tia
+
+* post-amplifier loads
 Xcoil_p vdd lp vss coil
 Xcoil_n vdd ln vss coil
 

@@ -90,11 +90,19 @@ def test_series_and_parallel_temperature_coefficients():
 
 def test_default_coil():
     model = coil.build()
-    assert 2.9e-9 < model.ls < 3.1e-9
-    assert model.quality(1e9, 27.0) >= 9.0
+    assert 4.9e-9 < model.ls < 5.1e-9
+    assert model.quality(1e9, 27.0) >= 8.5
     assert model.rm * model.rf / (model.rm + model.rf) == pytest.approx(model.rdc, rel=1e-5)
     assert model.quality(1e9, 0.0) > model.quality(1e9, 27.0) > model.quality(1e9, 100.0)
     assert model.self_resonance() > 3e9
+    assert model.geometry.area < 0.125e6
+
+
+def test_self_resonance_of_an_lc():
+    # Y11 with port 2 grounded is Ls with Cox + Cs across it, the shield's Rsi being small
+    model = coil.build()
+    expected = 1 / (2 * math.pi * math.sqrt(model.ls * (model.cox + model.cs)))
+    assert model.self_resonance() == pytest.approx(expected, rel=0.02)
 
 
 def test_shield_keeps_substrate_loss_out():
@@ -141,6 +149,16 @@ def test_committed_file_is_the_default_output(tmp_path):
     out = tmp_path / "coil.spice"
     assert coil.main(["--out", str(out)]) == 0
     assert out.read_bytes() == (ROOT / "spice" / "coil.spice").read_bytes()
+
+
+def test_committed_tia_coil_is_its_named_output(tmp_path):
+    out = tmp_path / "coil_tia.spice"
+    assert coil.main(["--out", str(out), "--name", "coil_tia", "--turns", "1.75",
+                      "--outer", "338", "--width", "48"]) == 0
+    text = out.read_text()
+    assert ".subckt coil_tia p1 p2 sub" in text and text.rstrip().endswith(".ends coil_tia")
+    assert "--name coil_tia; do not edit" in text.splitlines()[0]
+    assert out.read_bytes() == (ROOT / "spice" / "coil_tia.spice").read_bytes()
 
 
 def test_first_line_names_the_command(tmp_path):
