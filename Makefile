@@ -1,16 +1,19 @@
 # Receiver front end: build from source, test and sign off.
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 PATTERNS = benches/pam4_o3.inc benches/pam4_o4.inc
 BUILT = build/coil/coil.spice build/patterns/pam4_o3.inc build/patterns/pam4_o4.inc
+GDS = build/gds/tia_core.gds
 
-.PHONY: all build views test pytest signoff pending budget clean
+.PHONY: all build layout views test pytest signoff pending budget clean
 
 all: build signoff
 
 # generated views, rebuilt into build/ and compared by signoff's rebuilt check
-build: $(BUILT)
+build: $(BUILT) $(GDS)
 
 build/coil/coil.spice: pamtia/coil.py
 	@mkdir -p $(dir $@)
@@ -19,6 +22,12 @@ build/coil/coil.spice: pamtia/coil.py
 build/patterns/pam4_o%.inc: pamtia/pam4.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m pamtia.pam4 --order $* --out $@
+
+# drawn core, from the Magic script alone
+layout: $(GDS)
+
+$(GDS): layout/tia_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
 
 # refresh the committed copies after a change to a generator
 views: build
@@ -31,8 +40,9 @@ budget:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: build
-	$(SIGNOFF) run signoff/tia.toml
+	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run signoff/tia.toml && exit $$core
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -23,14 +23,4 @@ XCbc ibc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * light pulls tap_m down, so tap_m goes to inn and outp rises
 Xpost vdd vss tap_r tap_m outp outn lp ln ipa postamp
 
-* wire load estimates, removed once the core is drawn
-Cw_in in vss 20f
-Cw_ref ref vss 20f
-Cw_outm out_m vss 10f
-Cw_outr out_r vss 10f
-Cw_tapm tap_m vss 15f
-Cw_tapr tap_r vss 15f
-Cw_outp outp vss 15f
-Cw_outn outn vss 15f
-
 .ends tia_core
