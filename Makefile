@@ -3,12 +3,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 PATTERNS = benches/pam4_o3.inc benches/pam4_o4.inc
 BUILT = build/coil/coil.spice build/patterns/pam4_o3.inc build/patterns/pam4_o4.inc
 GDS = build/gds/tia_core.gds
 
-.PHONY: all build layout views test pytest signoff pending budget clean
+.PHONY: all build layout picture views test pytest signoff pending budget clean
 
 all: build signoff
 
@@ -28,6 +30,10 @@ layout: $(GDS)
 
 $(GDS): layout/tia_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
+
+# the committed layout picture in doc/
+picture: $(GDS)
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
 
 # refresh the committed copies after a change to a generator
 views: build

@@ -364,7 +364,7 @@ set m5 [mos $tail_cell m5 $tail_nf $pitch_tail $tail_w -$tail_x $tail_row]
 mos $tail_cell m6 $tail_nf $pitch_tail $tail_w $tail_x $tail_row
 set m7 [mos $mirror_cell m7 $mirror_nf $pitch_tail $mirror_w 0 $tail_row]
 lassign $m5 tail_top tail_bottom tail_upper tail_lower
-bus $tail_lower -$ring_in $ring_in
+rect m2 -$ring_in [expr {$tail_lower-1.0}] $ring_in [expr {$tail_lower+1.0}]
 via via1 -$ring_in $tail_lower 0.3 1.6
 via via1 $ring_in $tail_lower 0.3 1.6
 bus $tail_bottom [expr {-$tail_x-13.5}] [expr {$right+1.5}]
@@ -392,8 +392,8 @@ lassign $pa(0) pa_top pa_bottom pa_upper pa_lower
 # sp and sn between the rows
 set sp [expr {$tail_top + 0.75}]
 set sn [expr {$tail_top + 1.75}]
-bus $sp [expr {-$rs_x-2.0}] [expr {$rs_x+2.0}]
-bus $sn [expr {-$rs_x-2.0}] [expr {$rs_x+2.0}]
+# 0.8 um wide for the 1 mA of each tail
+foreach net [list $sp $sn] {rect m2 [expr {-$rs_x-2.0}] [expr {$net-0.4}] [expr {$rs_x+2.0}] [expr {$net+0.4}]}
 # placed clear of the pair's, Rs's and the tap lines' own m3
 foreach x {4.4 9.0 19.0 21.0 24.0 27.0} {
     drop -$x $tail_upper $sp
