@@ -32,8 +32,8 @@ Cause
 
 The ibc bus runs along the lower gate bars of the cascodes, whose 5 um fingers
 put the bar 2.8 um below the row. M2r's 1.6 um finger puts its bar 1.1 um
-below, so the via for the bus fell on no m1. The source via was drawn as wide
-as the 0.23 um diffusion column, with no m1 beyond it. The replica load's vss
+below, so the via for the bus fell on no m1. The source via was 0.26 um wide
+on the 0.23 um m1 of its diffusion column, with no m1 beyond it. The replica load's vss
 return ran 0.1 um beside the M1 source line, the same net but a separate
 shape.
 
