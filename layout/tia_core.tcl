@@ -22,11 +22,14 @@ set cf_side 3.0
 set cdum_side 8.5
 set cbc_side 10.0
 
-# Generator geometry: finger pitch at each length, and the generators' fixed
-# distances from a resistor's end to the middle of its contact head.
+# Generator geometry: finger pitch at each length, and the distances from a
+# resistor's end to the middle of its contact head, to the far end of the
+# head and to the edge of the cell.
 set pitch_lvt 0.48
 set pitch_tail 0.79
 set head 1.0
+set head_end 2.02
+set cell_end 2.28
 
 # Floor plan, in um from the middle of the M1 row
 set row1 0.0             ;# M1 of both TIAs, common centroid
@@ -150,6 +153,7 @@ proc dummy {cell name nf pitch w x y} {
 
 # m2 bus along a frame's bar
 proc bus {y x0 x1} {rect m2 $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]}
+
 # The bar alone encloses the via: grown m1 would come too close to the
 # diffusion columns.
 proc bar_via {x y} {rect via1 [expr {$x-0.15}] [expr {$y-0.13}] [expr {$x+0.15}] [expr {$y+0.13}]}
@@ -218,7 +222,6 @@ via via1 $ring_in $m1_lower 0.3 1.6
 
 # gates: in along the lower bars, ref along the upper bars, ibc along the
 # cascodes' lower bars
-set row_end [expr {$right + 1.5}]
 bus $m1_bottom [expr {$left - 1.5}] [expr {$tia_dummy + 1.0}]
 bus $m1_top [expr {-$tia_dummy - 1.0}] [expr {[lindex $cdum_at 0] - 5.6}]
 bus $m2_bottom [expr {-$tia_dummy - 1.0}] [expr {$right + 0.8}]
@@ -255,13 +258,12 @@ foreach x $tia_cells who $owner {
 # TIA resistors, main to the left and dummy to the right, mirrored. Each Rb
 # stripe has its Ra stripe straight above it, and the two heads are joined
 # by m1 at the tap.
-set rb_y [expr {$res_pad + $rb_l/2.0 + $head + 1.02}]
-set ra_y [expr {$rb_y + $rb_l/2.0 + 2.28 + 1.5 + $ra_l/2.0 + 2.28}]
-set rf_y [expr {$res_pad + $rf_l/2.0 + $head + 1.02}]
+set rb_y [expr {$res_pad + $rb_l/2.0 + $head_end}]
+set ra_y [expr {$rb_y + $rb_l/2.0 + $cell_end + 1.5 + $ra_l/2.0 + $cell_end}]
+set rf_y [expr {$res_pad + $rf_l/2.0 + $head_end}]
 set rb_top [expr {$rb_y + $rb_l/2.0 + $head}]
 set ra_bottom [expr {$ra_y - $ra_l/2.0 - $head}]
 set ra_top [expr {$ra_y + $ra_l/2.0 + $head}]
-set rf_bottom [expr {$rf_y - $rf_l/2.0 - $head}]
 set rf_top [expr {$rf_y + $rf_l/2.0 + $head}]
 set tap_y [expr {$rb_top - 0.2}]
 set l_y [expr {$ra_top + 0.2}]
@@ -434,7 +436,7 @@ foreach x $pa_cells who $pa_owner {
     set net [expr {$who == 3 ? $outn : $outp}]
     foreach dx {-0.9 0.9} {drop [expr {$x+$dx}] $pa_upper $net 0.4}
 }
-set rl_y [expr {$rl_pad + $rl_l/2.0 + $head + 1.02}]
+set rl_y [expr {$rl_pad + $rl_l/2.0 + $head_end}]
 set rl_top [expr {$rl_y + $rl_l/2.0 + $head}]
 foreach sign {-1 1} out {outn outp} coil {ln lp} {
     set x [expr {$sign * [lindex $rb_x 0]}]
