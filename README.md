@@ -32,8 +32,9 @@ areas and wire loads, the coils as their generated pi model). They were made by
 `signoff run signoff/tia.toml` on commit aa077da, at the corners tt (1.8 V,
 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V,
 0 C), with the resistor and capacitor corners following the transistors. The
-worst value over every corner and condition is given. The layout, its
-extraction and the behavioural model are not built yet (see Open items).
+worst value over every corner and condition is given. The behavioural model
+is not built yet (see Open items). The drawn core and the figures on its
+extraction are given under Drawn core.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -94,22 +95,85 @@ shunted by met4 over a patterned poly shield, with Q of 9.0 at 1 GHz and
 7.6 at 100 C, while the Q row is judged at 27 C. `python3 -m pamtia.coil --help` lists the geometry options, and
 doc/notes/coil_sizing_in_place.rst gives the sizing runs.
 
+## Drawn core
+
+tia_core is drawn by layout/tia_core.tcl, a Magic script that places the
+kit's device generators and wires them by explicit paths. `make layout`
+writes build/gds/tia_core.gds, and doc/plot_layout.py (`make picture`)
+draws the picture below.
+
+![tia_core layout](doc/tia_core_layout.png)
+
+The bottom row holds the input devices M1 of both TIAs in common centroid,
+in halves of 17 fingers (main, dummy, dummy, main) with dummy cells at both
+ends, and each cascode half sits straight above its own M1 half in the second
+row. The
+TIA resistors are placed above, the main TIA's to the left and the dummy's
+mirrored to the right, each Rb stripe with its Ra stripe above it and Rf with
+Cf beside. The post-amplifier tails and the ipa diode form the next row, and
+the pair above them is again in common centroid (M3, M4, M4, M3) between the
+two Rs stripes, with R_L on top. The dummy's 150 fF load, the cascode-gate
+capacitor and the replica's load stripes sit outside the ring on the right.
+One substrate ring with two strips across it is the only tap, on vss. The
+coil nodes lm, lr, lp and ln leave on met5 pins. vdd has a pin but no device
+in the core, because every load returns to vdd through its coil.
+
+`signoff run signoff/core.toml` on commit b295ec5 gave SIGNOFF PASS: DRC
+clean in the kit's KLayout deck and in Magic's full rules, LVS matched
+(30 devices, 14 ports), 525 fF of extracted wiring capacitance, and the
+planted fault unjoined_input_halves caught by LVS. The core's own bandwidth
+row (bench core_ac, the core with its four coils, 150 fF at the input and
+100 fF on each output) gave:
+
+| Corner | Schematic with wire-load estimates | Extracted |
+|---|---|---|
+| tt | 2479 MHz | 2385 MHz |
+| ss_hot | 1695 MHz | 1650 MHz |
+| ss_cold | 1955 MHz | 1903 MHz |
+| ff_cold | 4020 MHz | 3957 MHz |
+
+The limit is 750 MHz. The schematic column comes from `signoff sim
+signoff/core.toml core_ac --corner CORNER --schematic` with the wire-load
+estimates of commit f7e42b3 put back for the run. Without them the schematic
+at tt reads 3853 MHz, because its response dips to -2.95 dB near 3 GHz and
+recovers before it falls through -3 dB, so the figure jumps on small changes
+there.
+
+With tia_core's layout key in signoff/tia.toml, `signoff run
+signoff/tia.toml -j 2` on commit b295ec5 ran every front-end row on the
+core's extraction and ended SIGNOFF OPEN, with only the model's bandwidth row
+open. Against the schematic with its estimated wire loads (commit f7e42b3,
+`signoff sim signoff/tia.toml BENCH --corner CORNER --schematic`):
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Bandwidth, 500 uA | tt | 1913 MHz | 1877 MHz |
+| Bandwidth, 500 uA | ss_hot | 1356 MHz | 1331 MHz |
+| Noise, 1 MHz to 1 GHz | tt | 249.5 nA | 249.9 nA |
+| Noise, 1 MHz to 1 GHz | ss_hot | 275.3 nA | 276.5 nA |
+| THD | tt | -50.5 dBc | -49.8 dBc |
+| THD | ss_hot | -47.5 dBc | -47.7 dBc |
+| THD | ss_cold | -45.1 dBc | -44.6 dBc |
+| TIA phase margin, worse of the two | tt | 76.8 deg | 78.1 deg |
+| TIA phase margin, worse of the two | ss_hot | 76.7 deg | 78.1 deg |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the generated coil |
+| layout/ | the Magic script that draws tia_core |
 | benches/ | ngspice testbenches of the sign-off rows, and the generated PAM4 patterns |
 | benches/blocks/ | block benches used while designing and for the review's cases |
 | pamtia/ | error budget, coil generator, PAM4 patterns, raw-file reader, measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest known-answer tests, their inputs in tests/cases, planted faults |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, layout picture and its script |
 
 ## Build and test
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 and the sign-off
-tool `signoff`, which runs every bench at every corner and holds each figure to
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic 8.3 (the
+core's layout) and the sign-off tool `signoff`, which runs every bench at every corner and holds each figure to
 the specification. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list, signoff/pending. The Python packages are in requirements.txt.
@@ -120,8 +184,9 @@ The test command is
 make test
 ```
 
-which runs pytest, rebuilds the generated coil and PAM4 patterns into build/,
-runs `signoff run signoff/tia.toml` whole and prints the pending list. The
+which runs pytest, rebuilds the generated coil and PAM4 patterns and the
+core's GDS into build/, runs `signoff run signoff/core.toml` and `signoff run
+signoff/tia.toml` whole and prints the pending list. The
 sign-off includes the planted faults under tests/faults, each of which must
 make its row fail. `make test` took 41 s on 8 cores from an empty build
 folder, on commit aa077da. `make budget` prints the error budget.
@@ -132,6 +197,5 @@ Single benches are run while designing with, for example,
 ## Open items
 
 The current verdict is SIGNOFF OPEN. signoff/pending lists what stays open:
-the Verilog-A model and its bandwidth row, the drawn and extracted core with
-its analog configuration, the layout fault, the second circuit fault, the
+the Verilog-A model and its bandwidth row, the second circuit fault, the
 datasheet and the crossing runs outside CI.
