@@ -1,16 +1,21 @@
 # Receiver front end: build from source, test and sign off.
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 PATTERNS = benches/pam4_o3.inc benches/pam4_o4.inc
 BUILT = build/coil/coil.spice build/coil/coil_tia.spice build/patterns/pam4_o3.inc build/patterns/pam4_o4.inc
+GDS = build/gds/tia_core.gds
 
-.PHONY: all build views test pytest signoff pending budget clean
+.PHONY: all build layout picture views test pytest signoff pending budget clean
 
 all: build signoff
 
 # generated views, rebuilt into build/ and compared by signoff's rebuilt check
-build: $(BUILT)
+build: $(BUILT) $(GDS)
 
 build/coil/coil.spice: pamtia/coil.py
 	@mkdir -p $(dir $@)
@@ -25,6 +30,16 @@ build/patterns/pam4_o%.inc: pamtia/pam4.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m pamtia.pam4 --order $* --out $@
 
+# drawn core, from the Magic script alone
+layout: $(GDS)
+
+$(GDS): layout/tia_core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
+
+# the committed layout picture in doc/
+picture: $(GDS)
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
+
 # refresh the committed copies after a change to a generator
 views: build
 	cp build/coil/coil.spice build/coil/coil_tia.spice spice/
@@ -36,8 +51,9 @@ budget:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: build
-	$(SIGNOFF) run signoff/tia.toml
+	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run signoff/tia.toml && exit $$core
 
 pending:
 	@echo "Open items (signoff/pending):"
