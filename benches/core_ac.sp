@@ -1,6 +1,7 @@
 Drawn core alone: differential bandwidth with its coils and the photodiode model
 .include ../spice/tia_core.spice
 .include ../spice/coil.spice
+.include ../spice/coil_tia.spice
 
 * supply and photodiode, 150 fF, no photocurrent
 Vdd vdd 0 {vdd}
@@ -15,8 +16,8 @@ Iipa vdd ipa dc 100u
 * feedback returns tied as in rx_frontend
 Xdut vdd 0 in in ref ref outp outn lm lr lp ln ibc ipa tia_core
 
-Xcoil_m vdd lm 0 coil
-Xcoil_r vdd lr 0 coil
+Xcoil_m vdd lm 0 coil_tia
+Xcoil_r vdd lr 0 coil_tia
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
 
