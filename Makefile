@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PATTERNS = benches/pam4_o3.inc benches/pam4_o4.inc
 BUILT = build/coil/coil.spice build/patterns/pam4_o3.inc build/patterns/pam4_o4.inc
 
-.PHONY: all build views test pytest signoff pending budget clean
+.PHONY: all build views test pytest signoff pending budget clean records crossings mismatch overload
 
 all: build signoff
 
@@ -42,3 +42,82 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Corner runs outside CI, tabulated into doc/records. Each signoff sim call
+# keeps two simulations going at once.
+RECORDS = benches/records/corner_runs.toml
+TABULATE = $(PYTHON) benches/records/tabulate.py
+RECORD_JOBS ?= 2
+CROSSINGS = ss_cold_rclow ff_hot_rchigh
+CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup
+BLOCK_BENCHES = blk_ota blk_bias blk_bias_restart blk_postamp_hd3
+MISMATCH_CORNERS = tt ss_hot ff_cold
+OVERLOAD_CORNERS = ss_hot ff_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+listed = $(subst $(space),$(comma),$(strip $(1)))
+
+# leading mismatch terms: copies with the kit's mismatch removed by a huge mult
+LEADING = tia_pair ota_pair ota_load
+tia_pair_file = spice/tia.spice
+tia_pair_devices = XM1
+ota_pair_file = spice/ota.spice
+ota_pair_devices = XM1 XM2
+ota_load_file = spice/ota.spice
+ota_load_devices = XM3 XM4
+
+# one signoff sim call into a log: the command, its output, exit status and wall time
+logged = start=$$(date +%s); echo "\$$ $(2)" > $(1); $(2) >> $(1) 2>&1; status=$$?; \
+	echo "exit status $$status after $$(( $$(date +%s) - start )) s" >> $(1); tail -n +2 $(1)
+
+.NOTPARALLEL: records
+records: crossings mismatch overload
+
+crossings:
+	@rm -rf build/records/crossings && mkdir -p build/records/crossings
+	@for corner in $(CROSSINGS); do \
+	  $(call logged,build/records/crossings/$$corner.log,$(SIGNOFF) sim $(RECORDS) $(CROSSING_BENCHES) \
+	    --corner $$corner -j $(RECORD_JOBS) --out build/records/crossings/$$corner); \
+	done
+	@$(call logged,build/records/crossings/blocks.log,$(SIGNOFF) sim $(RECORDS) $(BLOCK_BENCHES) \
+	  --corner $(call listed,tt $(CROSSINGS)) -j $(RECORD_JOBS) --out build/records/crossings/blocks)
+	@# the OTA again with the bias block's own iota current at that corner
+	@for corner in $(CROSSINGS); do \
+	  iota=$$(sed -n "s/^blk_bias $$corner: .*i_iota_ua=\([^,]*\).*/\1/p" build/records/crossings/blocks.log); \
+	  $(call logged,build/records/crossings/blk_ota_$$corner.log,$(SIGNOFF) sim $(RECORDS) blk_ota \
+	    --corner $$corner --at ibias=$${iota}u --out build/records/crossings/blk_ota_$$corner); \
+	done
+	$(TABULATE) crossings build/records/crossings --corners $(CROSSINGS) --out doc/records/crossings.rst
+
+define without_mismatch
+	@rm -rf build/records/mismatch/copy_$(1) && mkdir -p build/records/mismatch/copy_$(1)
+	@tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/records/mismatch/copy_$(1)
+	@for device in $($(1)_devices); do \
+	  sed -i -E "s/^($$device .*)$$/\1 mult=1e12/I" build/records/mismatch/copy_$(1)/$($(1)_file); \
+	done
+	@test $$(grep -c -i -E "^($(subst $(space),|,$($(1)_devices))) .* mult=1e12$$" \
+	  build/records/mismatch/copy_$(1)/$($(1)_file)) -eq $(words $($(1)_devices))
+	@cd build/records/mismatch/copy_$(1) && $(call logged,$(CURDIR)/build/records/mismatch/leading/$(1).log,$(SIGNOFF) sim \
+	  $(RECORDS) offset_signed --samples 300 --corner tt --schematic -j $(RECORD_JOBS) \
+	  --out $(CURDIR)/build/records/mismatch/leading/$(1))
+
+endef
+
+mismatch:
+	@rm -rf build/records/mismatch && mkdir -p build/records/mismatch/leading
+	@for corner in $(MISMATCH_CORNERS); do \
+	  $(call logged,build/records/mismatch/$$corner.log,$(SIGNOFF) sim $(RECORDS) offset offset_signed \
+	    --samples 300 --corner $$corner -j $(RECORD_JOBS) --out build/records/mismatch/$$corner); \
+	done
+	@$(call logged,build/records/mismatch/leading/reference.log,$(SIGNOFF) sim $(RECORDS) offset_signed \
+	  --samples 300 --corner tt --schematic -j $(RECORD_JOBS) --out build/records/mismatch/leading/reference)
+	$(foreach variant,$(LEADING),$(call without_mismatch,$(variant)))
+	$(TABULATE) mismatch build/records/mismatch --corners $(MISMATCH_CORNERS) --variants $(LEADING) \
+	  --out doc/records/mismatch.rst
+
+overload:
+	@rm -rf build/records/overload && mkdir -p build/records/overload
+	@$(call logged,build/records/overload/overload.log,$(SIGNOFF) sim $(RECORDS) overload \
+	  --corner $(call listed,$(OVERLOAD_CORNERS)) -j $(RECORD_JOBS) --out build/records/overload/run)
+	$(TABULATE) overload build/records/overload --corners $(OVERLOAD_CORNERS) --out doc/records/overload.rst
