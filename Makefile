@@ -53,12 +53,15 @@ CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup
 BLOCK_BENCHES = blk_ota blk_bias blk_bias_restart blk_postamp_hd3
 MISMATCH_CORNERS = tt ss_hot ff_cold
 OVERLOAD_CORNERS = ss_hot ff_cold
+OVERLOAD_RANGE = 500u 600u 700u 800u 900u
 comma := ,
 empty :=
 space := $(empty) $(empty)
 listed = $(subst $(space),$(comma),$(strip $(1)))
 
-# leading mismatch terms: copies with the kit's mismatch removed by a huge mult
+# leading mismatch terms, each from a copy with one pair's mismatch removed
+# The kit's device subcircuits divide their mismatch by sqrt(W*L*mult) and use
+# mult nowhere else, so mult=1e12 removes it and leaves every other draw alone.
 LEADING = tia_pair ota_pair ota_load
 tia_pair_file = spice/tia.spice
 tia_pair_devices = XM1
@@ -98,9 +101,8 @@ define without_mismatch
 	done
 	@test $$(grep -c -i -E "^($(subst $(space),|,$($(1)_devices))) .* mult=1e12$$" \
 	  build/records/mismatch/copy_$(1)/$($(1)_file)) -eq $(words $($(1)_devices))
-	@cd build/records/mismatch/copy_$(1) && $(call logged,$(CURDIR)/build/records/mismatch/leading/$(1).log,$(SIGNOFF) sim \
-	  $(RECORDS) offset_signed --samples 300 --corner tt --schematic -j $(RECORD_JOBS) \
-	  --out $(CURDIR)/build/records/mismatch/leading/$(1))
+	@$(call logged,build/records/mismatch/leading/$(1).log,(cd build/records/mismatch/copy_$(1) && $(SIGNOFF) sim \
+	  $(RECORDS) offset_signed --samples 300 --corner tt --schematic -j $(RECORD_JOBS) --out ../leading/$(1)))
 
 endef
 
@@ -120,4 +122,7 @@ overload:
 	@rm -rf build/records/overload && mkdir -p build/records/overload
 	@$(call logged,build/records/overload/overload.log,$(SIGNOFF) sim $(RECORDS) overload \
 	  --corner $(call listed,$(OVERLOAD_CORNERS)) -j $(RECORD_JOBS) --out build/records/overload/run)
+	@# smaller steps at ss_hot, where the sink's range ends first
+	@$(call logged,build/records/overload/range.log,$(SIGNOFF) sim $(RECORDS) overload --corner ss_hot \
+	  --at ipeak=$(call listed,$(OVERLOAD_RANGE)) -j $(RECORD_JOBS) --out build/records/overload/range)
 	$(TABULATE) overload build/records/overload --corners $(OVERLOAD_CORNERS) --out doc/records/overload.rst

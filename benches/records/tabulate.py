@@ -260,12 +260,10 @@ def mismatch(folder, corners, variants):
 
 OVERLOAD = [
     ("offset_before_mv", "Offset before the step (mV)"),
-    ("settled_on", "Settled within 10 mV while lit (1 yes, 0 no)"),
     ("settle_on_us", "Settling after the rising edge (us)"),
     ("offset_lit_mv", "Offset change at the end of the light (mV)"),
     ("gate_peak_v", "Highest sink gate (V)"),
     ("pd_min_v", "Lowest TIA input, pd (V)"),
-    ("settled_off", "Settled within 10 mV after the return (1 yes, 0 no)"),
     ("settle_off_us", "Settling after the falling edge (us)"),
     ("offset_after_mv", "Offset change at the end of the run (mV)"),
     ("op_shift_mv", "Largest node shift, end against start (mV)"),
@@ -275,20 +273,31 @@ OVERLOAD = [
 SETTLED = {"settle_on_us": "settled_on", "settle_off_us": "settled_off"}
 
 
+def settling(log, corner, name, condition=""):
+    value = number(log.figure("overload", corner, name, condition))
+    flag = log.figure("overload", corner, SETTLED.get(name, ""), condition)
+    if flag is not None and float(flag) < 0.5:
+        value = f"not settled in {value}"
+    return value
+
+
 def overload(folder, corners):
     log = Log(folder / "overload.log")
-    text = [preamble("overload", [log])]
+    sweep = Log(folder / "range.log")
+    text = [preamble("overload", [log, sweep])]
+    rows = [[label] + [settling(log, corner, name) for corner in corners] for name, label in OVERLOAD]
+    text.append("Step of 1 mA\n\n" + table(["Figure"] + corners, rows) + "\n")
+
     rows = []
-    for name, label in OVERLOAD:
-        cells = [label]
-        for corner in corners:
-            value = number(log.figure("overload", corner, name))
-            flag = log.figure("overload", corner, SETTLED.get(name, ""))
-            if flag is not None and float(flag) < 0.5:
-                value = f"not settled ({value})"
-            cells.append(value)
-        rows.append(cells)
-    text.append(table(["Figure"] + corners, rows))
+    for bench, corner, condition in sweep.figures:
+        if bench == "overload" and condition.startswith("ipeak="):
+            step = condition.removeprefix("ipeak=")
+            rows.append([step.replace("u", " uA") if step.endswith("u") else step, corner]
+                        + [settling(sweep, corner, name, condition)
+                           for name in ("settle_on_us", "offset_lit_mv", "gate_peak_v", "settle_off_us", "op_shift_mv")])
+    text.append("Smaller steps\n\n")
+    text.append(table(["Step", "Corner", "Settling lit (us)", "Offset lit (mV)", "Sink gate (V)",
+                       "Settling after (us)", "Node shift (mV)"], rows))
     return "".join(text)
 
 
