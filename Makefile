@@ -69,7 +69,7 @@ clean:
 RECORDS = benches/records/corner_runs.toml
 TABULATE = $(PYTHON) benches/records/tabulate.py
 RECORD_JOBS ?= 2
-CROSSINGS = ss_cold_rclow ff_hot_rchigh
+CROSSINGS = ss_cold_rclow ff_hot_rchigh ss_hot_rclow ff_hot_rclow
 CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup
 BLOCK_BENCHES = blk_ota blk_bias blk_bias_restart blk_postamp_hd3
 MISMATCH_CORNERS = tt ss_hot ff_cold

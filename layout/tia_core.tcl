@@ -12,8 +12,8 @@ set tail_nf 32
 set mirror_w 4.0         ;# ipa diode, 16 um in 4 fingers
 set mirror_nf 4
 set rep_w 1.6            ;# cascode replica
-set rb_l 4.0             ;# Rb, two 5.73 um stripes in parallel
-set ra_l 11.05           ;# Ra, two 5.73 um stripes in parallel
+set rb_l 4.89            ;# Rb, two 5.73 um stripes in parallel
+set ra_l 10.17           ;# Ra, two 5.73 um stripes in parallel
 set rf_l 11.9            ;# Rf, one 2.85 um stripe
 set rs_l 2.28            ;# Rs, two 5.73 um stripes in parallel
 set rl_l 4.5             ;# R_L, one 5.73 um stripe each

@@ -9,8 +9,10 @@ XMN2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64
 XR rs vss vss sky130_fd_pr__res_high_po w=2 l=54
 
 * PMOS mirror, same unit as every output for matching
-XMP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 8 um a finger keeps VDSAT near 0.28 V when the current rises 1.5 times at
+* hot, low-resistance corners, so ibc and iped keep their headroom.
+XMP1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
 * start-up pull-up on st, under 1 uA at every corner
 XMS1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,9 +23,9 @@ XMS2 st ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16
 XMS3 pg st ng vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current outputs, 4 um long for output resistance and supply rejection
-XMO1 ibc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XMO2 ipa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
-XMO3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMO4 iped pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=12 ad=13.92 as=13.92 pd=103 ps=103
+XMO1 ibc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+XMO2 ipa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
+XMO3 iota pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+XMO4 iped pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
 
 .ends bias

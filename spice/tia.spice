@@ -9,12 +9,15 @@ XM1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=34 ad=49.3 as=49.3
 * cascode at the same density, keeps Cgd1 off the input
 XM2 out vbc d1 vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=34 ad=49.3 as=49.3 pd=189.7 ps=189.7
 
-* load split at the tap: Rb 150 ohm below, Ra 350 ohm above, tap ratio 0.7
-* Two widest generator stripes in parallel for each keep the tap's mismatch under the pedestal.
-XRb1 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.0
-XRb2 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.0
-XRa1 tap l vss sky130_fd_pr__res_high_po_5p73 l=11.05
-XRa2 tap l vss sky130_fd_pr__res_high_po_5p73 l=11.05
+* load split at the tap: Rb 175 ohm below, Ra 325 ohm above, tap ratio 0.65
+* The tap then sits 0.35 of the way from VGS1 to vdd, which keeps the
+* post-amplifier tails out of triode when the bias current rises at hot,
+* low-resistance corners. Two widest generator stripes in parallel for each
+* keep the tap's mismatch under the pedestal.
+XRb1 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.89
+XRb2 out tap vss sky130_fd_pr__res_high_po_5p73 l=4.89
+XRa1 tap l vss sky130_fd_pr__res_high_po_5p73 l=10.17
+XRa2 tap l vss sky130_fd_pr__res_high_po_5p73 l=10.17
 
 * feedback, 1.5 kohm for noise, with Cf of 20 fF for phase margin at ff_cold
 XRf out fb vss sky130_fd_pr__res_high_po_2p85 l=11.9
