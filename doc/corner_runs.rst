@@ -39,44 +39,48 @@ Crossings
 ---------
 
 The crossings pair slow transistors with fast passives and the reverse, at the
-low supply.
+low supply. Two more take the hot end with low-resistance poly, where the
+beta multiplier's current rises about 1.5 times: a design review found the
+headroom row missed there (design note "Headroom lost at hot,
+low-resistance corners"), so both stay in this target.
 
 =============  =======  =======  =====  ============
 Corner         Process  vdd (V)  T (C)  res and cap
 =============  =======  =======  =====  ============
 ss_cold_rclow  ss       1.62     0      low
 ff_hot_rchigh  ff       1.62     100    high
+ss_hot_rclow   ss       1.62     100    low
+ff_hot_rclow   ff       1.62     100    low
 =============  =======  =======  =====  ============
 
 The front-end benches run once at each crossing with every row that signoff
 attaches to them. Besides ac, noise, thd, tia_loop and headroom we run loop,
 ota and startup, because stability and start-up are what a crossing most
-often breaks, and they take seconds. The block benches run at tt and both
-crossings. The OTA block bench drives its input pair from an ideal 10 uA, and
+often breaks, and they take seconds. The block benches run at tt and at every
+crossing. The OTA block bench drives its input pair from an ideal 10 uA, and
 its unity-gain window of 5 to 10 MHz is narrow, so it runs again at each
 crossing with the iota current that the bias block bench gives at that corner.
 
 .. include:: records/crossings.rst
 
-The wall times above and the figures in the rest of this note are from
-``make records`` on commit 26c5d2d, with two simulations at once.
+The figures in the rest of this note are from ``make records
+RECORD_JOBS=4`` on commit 81776f2. The uncommitted changes of that run were
+in README.md, signoff/pending and doc/ only, so every circuit, bench and
+configuration was the commit's.
 
-On that commit every row is met at both crossings, with wide margins. Three
-rows are at their worst at a crossing rather than at a locked corner. The
-transimpedance is lowest at ss_cold_rclow (64.17 dBohm against 64.49 dBohm at
-ff_cold), because the low resistor corner shortens Rf. The bandwidth is lowest
-at ff_hot_rchigh (1324 MHz against 1356 MHz at ss_hot), and the TIA loop's
-phase margin is lowest at ss_cold_rclow (73.2 deg against 76.3 deg at
-ss_cold). The figures of the locked corners come from ``signoff sim
-signoff/tia.toml ac noise thd tia_loop headroom loop ota startup --corner
-ss_hot,ss_cold,ff_cold -j 2`` on the same commit.
+Every row is met at every crossing. The headroom is smallest at ss_hot_rclow
+(52.1 mV, the post-amplifier tails), the bandwidth at ff_hot_rchigh
+(1343 MHz, against 1373 MHz at ss_hot) and the transimpedance at
+ss_cold_rclow (63.57 dBohm, because the low resistor corner shortens Rf).
+The noise is highest at ss_hot_rclow (317.7 nA), where the larger bias
+current raises the sinks' and the post-amplifier's share; that is under the
+specification's 400 nA, but over the 300 nA that we aimed at for ss_hot.
 
-The bias block delivers 20 % more current at ss_cold_rclow than at tt and 6 %
-less at ff_hot_rchigh, since its beta multiplier is set by a poly resistor.
-With that current the OTA reaches 9.86 MHz at ss_cold_rclow, within 2 % of
-the window's top of 10 MHz, and 5.25 MHz at ff_hot_rchigh. Both are inside
-the window and both phase margins hold, but a wider bias spread would push
-ss_cold_rclow out first.
+The bias block delivers up to 1.57 times its tt current at ss_hot_rclow,
+since its beta multiplier is set by a poly resistor. With that current the
+OTA reaches 9.94 MHz at ss_cold_rclow and 9.74 MHz at ss_hot_rclow, inside
+its window of 5 to 10 MHz but close to the top, and its phase margin holds
+above 74 degrees at every crossing.
 
 Mismatch
 --------
@@ -116,10 +120,10 @@ the copy, and its share is that term's variance over the reference's.
 
 .. include:: records/mismatch.rst
 
-The worst of 300 samples is 4.55 mV (ss_hot, 0 uA) against the
+The worst of 300 samples is 4.61 mV (ss_hot, 0 uA) against the
 specification's 10 mV, and sigma is 1.21 to 1.36 mV at the three corners.
 The mean of about -0.9 mV is the offset that the front end has without
-mismatch (the overload bench reads -0.90 mV at ss_hot and -1.10 mV at
+mismatch (the overload bench reads -0.89 mV at ss_hot and -1.09 mV at
 ff_cold before its step), so the worst samples lie on the negative side.
 Photocurrent moves the mean a little and leaves sigma unchanged.
 
@@ -149,15 +153,17 @@ names.
 .. include:: records/overload.rst
 
 At ff_cold the loop takes the whole 1 mA. The offset is back within 10 mV
-2.4 us after the rising edge and 3.6 us after the falling edge. At ss_hot it
+2.5 us after the rising edge and 3.7 us after the falling edge. At ss_hot it
 is not. The OTA drives the sink gate to 1.59 V of the 1.62 V supply, the sink
 carries less than the photocurrent, the TIA input falls to 0.35 V, and the
-output offset stays at 264 mV for the whole 45 us of light. The smaller steps
-place the end of the loop's range at ss_hot between 800 and 900 uA, which is
-1.6 to 1.8 times the specification's top of 500 uA. A step of 500 uA settles
-in 3.9 us there.
+output offset stays near 250 mV for the whole 45 us of light. The smaller
+steps place the end of the loop's range at ss_hot between 800 and 900 uA,
+which is 1.6 to 1.8 times the specification's top of 500 uA. A step of
+500 uA settles in 4.0 us there.
 
-Once the light is off, the offset is back within 10 mV after 7.9 us at ss_hot
-and 3.6 us at ff_cold, and every listed node ends within a few nanovolts of
+Once the light is off, the offset is back within 10 mV after 8.2 us at ss_hot
+and 3.7 us at ff_cold, and every listed node ends within a few nanovolts of
 its value before the step at both corners and for every step size. No node
-latches, and none stays saturated after the overload.
+latches, and none stays saturated after the overload. We have not widened
+the range, because the main sink would need less degeneration at its 30 uA
+of zero light, and its noise is already the largest after the two Rf.

@@ -182,7 +182,10 @@ generators and from the first cut's notes.
        10 kohm with a 160 kHz filter on its gate. Schematic noise at ss_hot
        fell to 302.9 and then 275.3 nA (design note "Noise had the least
        margin at ss_hot").
-     - NOISE_COVER
+     - noise row on the extracted core, 283.6 nA at ss_hot (``signoff run
+       signoff/tia.toml`` on commit 81776f2, after the headroom fix of the
+       fourth reading); bandwidth 1373 MHz at ss_hot, THD -46.9 dBc and
+       peaking 0 dB on the same run.
    * - 4
      - The kit's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85
        and 5.73 um, while the core's resistors were 10, 8, 2 and 1 um wide.
@@ -191,4 +194,45 @@ generators and from the first cut's notes.
        cell name (sky130_fd_pr__res_high_po_5p73 and so on), in parallel
        stripes for Ra, Rb and Rs and in series for the replica's 15 kohm,
        with the values kept within 0.5 %.
-     - LVS_COVER
+     - lvs of signoff/core.toml, 30 devices and 14 ports matched
+       (SIGNOFF PASS on commit 81776f2).
+
+Fourth reading
+--------------
+
+The changes of the third reading (Rf, the pedestal sink, the coils, the
+resistor widths and the drawn core) were read against the specification and
+the plan by a reviewer who had no part in them, with hand calculation and
+runs of the benches at added corners on commit d1b66c3. No row of the
+specification failed. The fixes are in the design note "Headroom lost at
+hot, low-resistance corners".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With low-resistance poly at 100 C the bias currents rise about 1.5
+       times. The new pedestal diode (10 kohm) then stands at 1.2 V and
+       leaves the bias output MO4 6.7 mV above VDSAT at ss and 1.62 V, and
+       the pedestal sink 30.5 to 36.2 mV at ff, against the headroom row's
+       50 mV.
+     - minor
+     - Bias PMOS twice as wide (VDSAT 0.28 V there), pedestal degeneration
+       7.5 kohm. A wider pedestal device was tried and rejected because it
+       doubled the pedestal's noise.
+     - headroom row at ss_hot_rclow and ff_hot_rclow, now crossings of
+       ``make crossings``
+   * - 2
+     - At the same ss corner the post-amplifier tails (1.42 mA each) keep
+       19.5 mV and the bias output MO1 45.4 mV. This predates the third
+       reading's changes.
+     - minor
+     - Tap ratio 0.65 (Rb 175, Ra 325 ohm), which lifts the pair's sources
+       by about 46 mV, and the wider bias PMOS.
+     - headroom row at ss_hot_rclow (52.1 mV on commit d403eff)

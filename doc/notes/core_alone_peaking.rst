@@ -57,3 +57,7 @@ with margin (0.14 dB at ff_cold). The dependence is recorded here so that a
 change to the offset loop's input resistors, or a lighter next stage than
 the specification's 100 fF, is checked against peaking at ff_cold. Runs on
 commit 8c81b32 with benches/core_ac.sp using coil_tia.
+
+On commit 81776f2, after the tap ratio became 0.65, ``signoff run
+signoff/core.toml`` gives 2.27 dB for the core alone at ff_cold, and the
+front end's ac bench 0 dB.

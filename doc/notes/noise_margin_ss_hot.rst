@@ -84,4 +84,12 @@ Fix
 ---
 
 Rf is 1.5 kohm and the pedestal sink is the degenerated, filtered one of
-attempt 2. The extracted figure is in the README's results table.
+attempt 2. A later fix for headroom at hot, low-resistance corners (design
+note "Headroom lost at hot, low-resistance corners") lowered the pedestal's
+degeneration to 7.5 kohm and the tap ratio to 0.65, which cost 7 nA. With
+the core drawn, ``signoff run signoff/tia.toml`` on commit 81776f2 gives
+283.6 nA at ss_hot on the extraction (282.3 nA on the schematic with wire-load
+estimates), so the target of 300 nA is met after two attempts. At ss with
+100 C and low-resistance poly, a corner outside CI's four, the front end
+reads 317.7 nA (``make crossings`` on the same commit), under the
+specification's 400 nA but over our 300 nA.

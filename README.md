@@ -7,9 +7,10 @@ with shunt feedback converts the current, and an identical dummy TIA with
 differential post-amplifier with shunt-peaked loads amplifies the difference.
 An offset loop senses the post-amplifier outputs and sinks the average
 photocurrent at the TIA input, and a beta-multiplier reference with start-up
-biases every block. The four peaking coils sit outside the drawn core as SPICE
-subcircuits written by our coil generator from the planar-spiral physical
-model. The supply is 1.62 to 1.98 V over 0 to 100 C.
+biases every block. The four peaking coils (two 5 nH coils on the
+post-amplifier loads and two 1 nH coils on the TIA loads) sit outside the
+drawn core as SPICE subcircuits written by our coil generator from the
+planar-spiral physical model. The supply is 1.62 to 1.98 V over 0 to 100 C.
 
 ```
                  coil x2                          coil x2
@@ -27,44 +28,53 @@ model. The supply is 1.62 to 1.98 V over 0 to 100 C.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated junction
-areas and wire loads, the coils as their generated pi model). They were made by
-`signoff run signoff/tia.toml` on commit aa077da, at the corners tt (1.8 V,
-27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V,
-0 C), with the resistor and capacitor corners following the transistors. The
-worst value over every corner and condition is given. The behavioural model
-is not built yet (see Open items). The drawn core and the figures on its
-extraction are given under Drawn core.
+The core (TIA, dummy TIA, cascode replica and post-amplifier) is drawn, and
+every row of the front end is judged with tia_core simulated from its
+capacitance-only extraction, the offset loop, the bias block and the coils as
+their SPICE netlists. The "Extracted" column comes from `signoff run
+signoff/tia.toml` on commit 81776f2. The "Schematic" column is the same
+commit with the core's wire-load estimates put back in a copy and `signoff
+sim signoff/tia.toml BENCH --schematic` at the same corners. The corners are
+tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold
+(1.98 V, 0 C), with the resistor and capacitor corners following the
+transistors. Each figure is the worst over every corner and condition, and
+"Where" names the corner of the extracted figure.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Schematic | Extracted | Where |
 |---|---|---|---|---|
-| Transimpedance at 10 MHz | at least 60 dBohm | 62.6 dBohm | ff_cold, 0 uA | schematic |
-| Bandwidth (-3 dB) | at least 750 MHz | 1585 MHz | ss_hot, 500 uA | schematic |
-| In-band peaking | at most 2 dB | 1.13 dB | ff_cold, 0 uA | schematic |
-| Input noise, 1 MHz to 1 GHz | at most 400 nA | 331 nA | ss_hot | schematic |
-| THD, 200 uA pp at 100 MHz around 250 uA | at most -30 dBc | -49.0 dBc | ss_cold | schematic |
-| Output offset, 30 mismatch samples | at most 10 mV | 4.0 mV | tt, 0 uA | schematic |
-| Offset loop phase margin | at least 60 deg | 82.9 deg | ss_cold, 500 uA | schematic |
-| Power at tt, no light | at most 19 mW | 11.6 mW | tt | schematic |
-| PAM4 eye, 256 symbols (function_tt) | at least 0.5 | 0.976 | tt | schematic |
-| PAM4 eye, 64 symbols (function) | at least 0.5 | 0.980 | ss_cold | schematic |
-| TIA and dummy TIA phase margin | at least 45 deg | 72.7 deg | ss_cold | schematic |
-| OTA phase margin, in place | at least 60 deg | 90.9 deg | ff_cold, 500 uA | schematic |
-| Start-up (ramp, and release from zero bias current) | at most 50 us | 6.2 us | ss_hot | schematic |
-| Coil Q at 1 GHz | at least 8 | 9.04 | tt | schematic (generated coil model) |
-| Smallest VDS - VDSAT (own row) | at least 50 mV | 77 mV | ss_hot | schematic |
-| Bandwidth, stretch | at least 1000 MHz | 1585 MHz | ss_hot, 500 uA | schematic |
-| Model bandwidth error | at most 10 % | not measured | | model not built |
-| Level-mismatch ratio, stretch | at least 0.95 | not measured | | model not built |
+| Transimpedance at 10 MHz | at least 60 dBohm | 63.9 dBohm | 63.9 dBohm | ff_cold, 0 uA |
+| Bandwidth (-3 dB) | at least 750 MHz | 1403 MHz | 1373 MHz | ss_hot, 500 uA |
+| In-band peaking | at most 2 dB | 0.16 dB | 0 dB | every corner |
+| Input noise, 1 MHz to 1 GHz | at most 400 nA | 282.3 nA | 283.6 nA | ss_hot |
+| THD, 200 uA pp at 100 MHz around 250 uA | at most -30 dBc | -47.1 dBc | -46.9 dBc | ss_cold |
+| Output offset, worst of 30 mismatch samples | at most 10 mV | 2.7 mV | 3.8 mV | tt, 0 uA |
+| Offset loop phase margin | at least 60 deg | 81.7 deg | 81.7 deg | ss_cold, 500 uA |
+| Power at tt, no light | at most 19 mW | 11.7 mW | 11.7 mW | tt |
+| PAM4 eye, 256 symbols (function_tt) | at least 0.5 | 0.969 | 0.965 | tt |
+| PAM4 eye, 64 symbols (function) | at least 0.5 | 0.969 | 0.965 | ff_cold |
+| TIA and dummy TIA phase margin | at least 45 deg | 76.1 deg | 77.5 deg | ss_cold |
+| OTA phase margin, in place | at least 60 deg | 91.1 deg | 91.1 deg | ff_cold, 500 uA |
+| Start-up (ramp, and release from zero bias current) | at most 50 us | 6.9 us | 6.9 us | ss_cold |
+| Coil Q at 1 GHz, each coil | at least 8 | 8.52 | 8.52 | tt (generated coil model) |
+| Rise past the 1 dB edge (own row) | at most 1 dB | 0 dB | 0 dB | every corner |
+| Smallest VDS - VDSAT (own row) | at least 50 mV | 119.5 mV | 118.9 mV | ss_hot |
+| Bandwidth, stretch | at least 1000 MHz | 1403 MHz | 1373 MHz | ss_hot, 500 uA |
+| Model bandwidth error | at most 10 % | not measured | not measured | model not built |
+| Level-mismatch ratio, stretch | at least 0.95 | not measured | not measured | model not built |
 
-The same run's eye benches give an RLM of 0.979 to 0.992 on the transistors
-over the four corners. That is not the stretch row's figure, because that row
-is judged on the model.
-Noise is above the plan's budget of 234 nA at tt (306 nA measured). A noise
-breakdown at tt shows the two feedback resistors at 27 % of the noise power,
-the main and pedestal sinks with the pedestal mirror at 27 %, the
-post-amplifier pair and tails at 13 % and the two input devices at 7 %. Each
-res_high_po resistor showed its thermal noise in that breakdown.
+signoff's own table (build/signoff/tia/spec/table.md) labels every row of
+this configuration "met on the schematic", and its values.csv gives
+"schematic" as the netlist, although the same run notes that only coil_tia,
+coil, dcoc and bias were simulated without a layout, and the run folders'
+cells.spice holds the flat extraction of tia_core. The "Extracted" column
+above follows the netlist that was simulated.
+
+The noise is dominated by the two feedback resistors (31 % of the noise
+power at ss_hot), the main sink of the offset loop (16 %) and the two input
+devices. The design note "Noise had the least margin at ss_hot" gives the
+split and the attempts that brought the figure down from 330.5 nA. The runs
+outside CI (crossings of transistor and passive corners, 300 mismatch samples
+at three corners and an overload step) are described in doc/corner_runs.rst.
 
 ## Blocks
 
@@ -132,62 +142,47 @@ One substrate ring with two strips across it is the only tap, on vss. The
 coil nodes lm, lr, lp and ln leave on met5 pins. vdd has a pin but no device
 in the core, because every load returns to vdd through its coil.
 
-`signoff run signoff/core.toml` on commit b295ec5 gave SIGNOFF PASS: DRC
+`signoff run signoff/core.toml` on commit 81776f2 gave SIGNOFF PASS: DRC
 clean in the kit's KLayout deck and in Magic's full rules, LVS matched
-(30 devices, 14 ports), 525 fF of extracted wiring capacitance, and the
-planted fault unjoined_input_halves caught by LVS. The core's own bandwidth
-row (bench core_ac, the core with its four coils, 150 fF at the input and
-100 fF on each output) gave:
+(30 devices, 14 ports), 525 fF of extracted wiring capacitance, an area of
+5973 um², and the planted fault unjoined_input_halves caught by LVS. The
+core's own bandwidth row (bench core_ac: the core with its four coils, 150 fF
+at the input, 100 fF on each output and bias currents from the bench) gave:
 
 | Corner | Schematic with wire-load estimates | Extracted |
 |---|---|---|
-| tt | 2479 MHz | 2385 MHz |
-| ss_hot | 1695 MHz | 1650 MHz |
-| ss_cold | 1955 MHz | 1903 MHz |
-| ff_cold | 4020 MHz | 3957 MHz |
+| tt | 3042 MHz | 2996 MHz |
+| ss_hot | 1779 MHz | 1723 MHz |
+| ss_cold | 2166 MHz | 2070 MHz |
+| ff_cold | 3268 MHz | 3231 MHz |
 
 The limit is 750 MHz. The schematic column comes from `signoff sim
-signoff/core.toml core_ac --corner CORNER --schematic` with the wire-load
-estimates of commit f7e42b3 put back for the run. Without them the schematic
-at tt reads 3853 MHz, because its response dips to -2.95 dB near 3 GHz and
-recovers before it falls through -3 dB, so the figure jumps on small changes
-there.
-
-With tia_core's layout key in signoff/tia.toml, `signoff run
-signoff/tia.toml -j 2` on commit b295ec5 ran every front-end row on the
-core's extraction and ended SIGNOFF OPEN, with only the model's bandwidth row
-open. Against the schematic with its estimated wire loads (commit f7e42b3,
-`signoff sim signoff/tia.toml BENCH --corner CORNER --schematic`):
-
-| Figure | Corner | Schematic | Extracted |
-|---|---|---|---|
-| Bandwidth, 500 uA | tt | 1913 MHz | 1877 MHz |
-| Bandwidth, 500 uA | ss_hot | 1356 MHz | 1331 MHz |
-| Noise, 1 MHz to 1 GHz | tt | 249.5 nA | 249.9 nA |
-| Noise, 1 MHz to 1 GHz | ss_hot | 275.3 nA | 276.5 nA |
-| THD | tt | -50.5 dBc | -49.8 dBc |
-| THD | ss_hot | -47.5 dBc | -47.7 dBc |
-| THD | ss_cold | -45.1 dBc | -44.6 dBc |
-| TIA phase margin, worse of the two | tt | 76.8 deg | 78.1 deg |
-| TIA phase margin, worse of the two | ss_hot | 76.7 deg | 78.1 deg |
+signoff/core.toml core_ac --corner CORNER --schematic` on a copy of the same
+commit with the core's wire-load estimates put back. Alone, the core peaks
+2.3 dB at ff_cold, where the front end peaks 0 dB. The difference is the
+offset loop's input resistors and the wiring between blocks on the outputs,
+as the design note "Core alone peaked 2.2 dB at ff_cold" shows.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, and the generated coil |
+| spice/ | one hand-written subcircuit per block, and the two generated coils |
 | layout/ | the Magic script that draws tia_core |
 | benches/ | ngspice testbenches of the sign-off rows, and the generated PAM4 patterns |
 | benches/blocks/ | block benches used while designing and for the review's cases |
+| benches/records/ | configuration, benches and table script of the runs outside CI |
 | pamtia/ | error budget, coil generator, PAM4 patterns, raw-file reader, measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest known-answer tests, their inputs in tests/cases, planted faults |
-| doc/ | design review table, design failure notes, layout picture and its script |
+| doc/ | design review table, design failure notes, records of the runs outside CI, layout picture and its script |
 
 ## Build and test
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic 8.3 (the
-core's layout) and the sign-off tool `signoff`, which runs every bench at every corner and holds each figure to
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic 8.3
+(the core's layout), a Python with the klayout module in `$PYTHON_EXE` (the
+layout picture) and the sign-off tool `signoff`, which runs every bench at
+every corner, checks the drawn core's DRC and LVS, and holds each figure to
 the specification. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list, signoff/pending. The Python packages are in requirements.txt.
@@ -202,14 +197,30 @@ which runs pytest, rebuilds the generated coil and PAM4 patterns and the
 core's GDS into build/, runs `signoff run signoff/core.toml` and `signoff run
 signoff/tia.toml` whole and prints the pending list. The
 sign-off includes the planted faults under tests/faults, each of which must
-make its row fail. `make test` took 41 s on 8 cores from an empty build
-folder, on commit aa077da. `make budget` prints the error budget.
+make its row fail. `make test` took CI_TIME on 8 cores from an empty build
+folder, on commit CI_COMMIT. `make budget` prints the plan's error budget. It
+still holds the plan's values (Rf of 1.2 kohm, the first pedestal and coils)
+and has not yet been set beside the bench figures.
+
+`make records` runs the corner runs outside CI (`make crossings`, `make
+mismatch` and `make overload`) and writes their tables into doc/records/.
+It takes about 20 minutes on 8 cores, most of it the 300-sample mismatch
+run. doc/corner_runs.rst describes the runs and their results.
 
 Single benches are run while designing with, for example,
 `signoff sim signoff/tia.toml ac --corner ss_hot`.
 
 ## Open items
 
-The current verdict is SIGNOFF OPEN. signoff/pending lists what stays open:
-the Verilog-A model and its bandwidth row, the second circuit fault, the
-datasheet and the crossing runs outside CI.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS, and `signoff run
+signoff/tia.toml` in SIGNOFF OPEN, because these parts stand on the pending
+list, signoff/pending: the Verilog-A model with its bandwidth row, the second
+circuit fault (which must move a figure of the model) and the datasheet.
+
+Outside the specification's range, the offset loop's range ends between
+800 and 900 uA of average photocurrent at ss_hot. A step
+to 1 mA (twice the specification's top of 500 uA) saturates the OTA for as
+long as the light stays on, and the loop recovers within 8.2 us once
+it falls back (doc/corner_runs.rst).
+
+The front end has no logic, so there is no logic bench and no OpenROAD flow.
