@@ -164,12 +164,13 @@ generators and from the first cut's notes.
        to 1590 MHz, 6 %, and tt's by 15 %, while the four coils of 502 um
        take about 1 mm².
      - serious
-     - Runs on the schematic showed the TIA input pole, inside the TIA loop,
-       setting the ss_hot bandwidth (TIA alone 1531 MHz, post-amplifier alone
-       2090 MHz with its coils shorted). The post-amplifier coils were
-       resized to 5 nH, 352 um across (Q 8.57, self-resonance 3.15 GHz), and
-       the TIA coils to 1 nH, 338 um. The four coils take 0.48 mm² instead
-       of 1.01 mm².
+     - Runs on the schematic (ac bench on copies of commit d29cfc8) showed
+       the TIA input pole, inside the TIA loop, setting the ss_hot bandwidth
+       (TIA alone 1531 MHz, post-amplifier alone 2090 MHz with its coils
+       shorted). The post-amplifier coils were resized to 5 nH, 352 um across
+       (Q 8.57, self-resonance 3.15 GHz), and the TIA coils to 1 nH, 338 um,
+       as the generator prints them on commit 67a4069. The four coils take
+       0.48 mm² instead of 1.01 mm².
      - The redone short-against-coil table in the design note "Coils of 3 nH
        earned 5 % of bandwidth at ss_hot"; bandwidth, peaking and coil_q
        rows; the README states the area.

@@ -70,8 +70,10 @@ cells.spice holds the flat extraction of tia_core. The "Extracted" column
 above follows the netlist that was simulated.
 
 The noise is dominated by the two feedback resistors (31 % of the noise
-power at ss_hot), the main sink of the offset loop (16 %) and the two input
-devices. The design note "Noise had the least margin at ss_hot" gives the
+power at ss_hot), the main sink of the offset loop with its degeneration
+(16 %) and the two input devices. These shares come from the per-device
+split that `.noise` lists, in a copy of benches/noise.sp run at ss_hot on
+commit d403eff with the core extracted. The design note "Noise had the least margin at ss_hot" gives the
 split and the attempts that brought the figure down from 330.5 nA. The runs
 outside CI (crossings of transistor and passive corners, 300 mismatch samples
 at three corners and an overload step) are described in doc/corner_runs.rst.
