@@ -8,7 +8,7 @@ Vpdk pdk 0 {vdd}
 Ipd pdk pd dc {iavg} ac 1
 Cpd pd pdk 150f
 
-Xdut vdd 0 pd outp outn rx_frontend
+Xdut vdd 0 pd pdk outp outn rx_frontend
 
 * next-stage load
 Cop outp 0 100f

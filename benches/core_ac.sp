@@ -14,7 +14,7 @@ Iibc vdd ibc dc 20u
 Iipa vdd ipa dc 100u
 
 * feedback returns tied as in rx_frontend
-Xdut vdd 0 in in ref ref outp outn lm lr lp ln ibc ipa tia_core
+Xdut vdd 0 in in ref ref pdk outp outn lm lr lp ln ibc ipa tia_core
 
 Xcoil_m vdd lm 0 coil_tia
 Xcoil_r vdd lr 0 coil_tia

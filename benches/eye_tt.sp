@@ -9,7 +9,7 @@ Cpd pd pdk 150f
 * 200 uA pp around iavg, 100 ps edges, sent twice, from benches/pam4_o4.inc
 .include pam4_o4.inc
 
-Xdut vdd 0 pd outp outn rx_frontend
+Xdut vdd 0 pd pdk outp outn rx_frontend
 Cop outp 0 100f
 Con outn 0 100f
 

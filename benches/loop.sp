@@ -8,7 +8,7 @@ Ipd pdk pd dc {iavg}
 Cpd pd pdk 150f
 
 * every other loop closed by wiring, as in rx_frontend
-Xdut vdd 0 pd tianx pd ref ref int int outp outn rx_open
+Xdut vdd 0 pd pdk tianx pd ref ref int int outp outn rx_open
 Cop outp 0 100f
 Con outn 0 100f
 

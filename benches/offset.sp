@@ -7,7 +7,7 @@ Vpdk pdk 0 {vdd}
 Ipd pdk pd dc {iavg}
 Cpd pd pdk 150f
 
-Xdut vdd 0 pd outp outn rx_frontend
+Xdut vdd 0 pd pdk outp outn rx_frontend
 Cop outp 0 100f
 Con outn 0 100f
 

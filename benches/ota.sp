@@ -8,7 +8,7 @@ Ipd pdk pd dc {iavg}
 Cpd pd pdk 150f
 
 * offset loop closed, OTA output opened at the (ota, int) pair
-Xdut vdd 0 pd pd pd ref ref tianx int outp outn rx_open
+Xdut vdd 0 pd pdk pd pd ref ref tianx int outp outn rx_open
 Cop outp 0 100f
 Con outn 0 100f
 

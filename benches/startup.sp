@@ -7,7 +7,7 @@ Vdd1 vdd1 0 PWL(0 0 1u {vdd})
 Vpdk1 pdk1 0 PWL(0 0 1u {vdd})
 Ipd1 pdk1 pd1 dc {iavg}
 Cpd1 pd1 pdk1 150f
-Xramp vdd1 0 pd1 outp1 outn1 rx_frontend
+Xramp vdd1 0 pd1 pdk1 outp1 outn1 rx_frontend
 Cop1 outp1 0 100f
 Con1 outn1 0 100f
 
@@ -18,7 +18,7 @@ Vdd2 vdd2 0 {vdd}
 Vpdk2 pdk2 0 {vdd}
 Ipd2 pdk2 pd2 dc {iavg}
 Cpd2 pd2 pdk2 150f
-Xheld vdd2 0 pd2 outp2 outn2 rx_frontend
+Xheld vdd2 0 pd2 pdk2 outp2 outn2 rx_frontend
 Cop2 outp2 0 100f
 Con2 outn2 0 100f
 .ic v(xheld.xopen.xbias.ng)=0 v(xheld.xopen.xbias.pg)={vdd}

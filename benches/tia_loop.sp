@@ -8,7 +8,7 @@ Ipd pdk pd dc {iavg}
 Cpd pd pdk 150f
 
 * both feedback returns opened, each probe at AC ground while the other runs
-Xdut vdd 0 pd pd mainx ref dummyx int int outp outn rx_open
+Xdut vdd 0 pd pdk pd mainx ref dummyx int int outp outn rx_open
 Cop outp 0 100f
 Con outn 0 100f
 

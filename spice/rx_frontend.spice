@@ -7,9 +7,9 @@
 
 * Loops open at port pairs: offset loop (sink, pd), TIA loops (fb, pd) and
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
-.subckt rx_open vdd vss pd sink fb ref fbr ota int outp outn
+.subckt rx_open vdd vss pd pdr sink fb ref fbr ota int outp outn
 
-Xcore vdd vss pd fb ref fbr outp outn lm lr lp ln ibc ipa tia_core
+Xcore vdd vss pd fb ref fbr pdr outp outn lm lr lp ln ibc ipa tia_core
 
 * TIA loads: a small coil whose self-resonance stays far above the response
 Xcoil_m vdd lm vss coil_tia
@@ -33,6 +33,6 @@ Cw_bias2 ipa vss 20f
 
 .ends rx_open
 
-.subckt rx_frontend vdd vss pd outp outn
-Xopen vdd vss pd pd pd ref ref int int outp outn rx_open
+.subckt rx_frontend vdd vss pd pdr outp outn
+Xopen vdd vss pd pdr pd pd ref ref int int outp outn rx_open
 .ends rx_frontend

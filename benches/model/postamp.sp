@@ -13,7 +13,7 @@ Cw_pd pd 0 10f
 Isink pd 0 {pedestal}
 Iped ref 0 {pedestal}
 Cw_ref ref 0 10f
-Xcore vdd 0 pd pd ref ref outp outn lm lr lp ln ibc ipa tap_m tap_r pa_inn pa_inp tia_core_split
+Xcore vdd 0 pd pd ref ref pdk outp outn lm lr lp ln ibc ipa tap_m tap_r pa_inn pa_inp tia_core_split
 
 * drive as the TIA gives it: the taps' operating points, the signal vd on
 * the main TIA's tap alone (the dummy's stays put), and the TIA's output

@@ -22,7 +22,7 @@ Csink in 0 {c_sink}
 Cped ref 0 {c_pedestal}
 Cw_sink in 0 15f
 
-Xcore vdd 0 in in ref ref outp outn lm lr lp ln ibc ipa tap_m tap_r pa_inn pa_inp tia_core_split
+Xcore vdd 0 in in ref ref pdk outp outn lm lr lp ln ibc ipa tap_m tap_r pa_inn pa_inp tia_core_split
 
 * the post-amplifier's own inputs on the taps, through ammeters
 Vpam tap_m pa_inn 0

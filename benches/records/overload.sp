@@ -10,7 +10,7 @@ Cpd pd pdk 150f
 * light marker for the control block, 1 while the light is on
 Vlight light 0 pwl(0 0 {ton} 0 {ton+tedge} 1 {ton+thigh} 1 {ton+thigh+tedge} 0)
 
-Xdut vdd 0 pd outp outn rx_frontend
+Xdut vdd 0 pd pdk outp outn rx_frontend
 Cop outp 0 100f
 Con outn 0 100f
 
