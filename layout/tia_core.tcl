@@ -51,6 +51,7 @@ set tap_x 11.5
 set ring {-31.0 -4.6 31.0 66.6}
 set strips {10.6 39.0}
 set cdum_at {38.5 1.0}
+set pdr_y -4.1           ;# pdr pad under Cdum, level with the bottom of the ring
 set cbc_at {39.2 13.5}
 set rep_at {24.0 7.0}
 set rrep_x {46.0 48.5}
@@ -320,8 +321,10 @@ place $cdum_cell cdum $cx $cy
 set via_x [expr {$right + 0.6}]
 stack 2 4 $via_x $m1_top
 rect m4 [expr {$via_x-0.3}] [expr {$m1_top-0.3}] [expr {$cx-1.0}] [expr {$m1_top+0.3}]
-rect m3 [expr {$cx-$cdum_side/2.0-0.93}] [expr {$cy-3.5}] [expr {$right-0.4}] [expr {$cy-2.5}]
-stack 1 3 [expr {$right-0.4}] [expr {$cy-3.0}]
+# bottom plate straight down to the pdr pad, on the side away from ref
+set plate_x [expr {$cx - 0.73}]
+rect m3 [expr {$plate_x-1.0}] [expr {$pdr_y-0.5}] [expr {$plate_x+1.0}] [expr {$cy-$cdum_side/2.0}]
+label_on pdr m3 [expr {$plate_x-1.0}] [expr {$pdr_y-0.5}] [expr {$plate_x+1.0}] [expr {$pdr_y+0.5}]
 
 lassign $cbc_at bx by
 place $cbc_cell cbc $bx $by
