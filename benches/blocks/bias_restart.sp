@@ -22,6 +22,7 @@ XLPED iped_load iped_load 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 a
 
 .save v(ibc) v(ipa) v(iota) v(iped) i(vdd) i(vibc) i(vipa) i(viota) i(viped)
 .save @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 
 .control
 tran 10n 20u uic
@@ -32,12 +33,13 @@ let i_iota_ua = 1e6*i(viota)[last]
 let i_iped_ua = 1e6*i(viped)[last]
 let idd_ua = -1e6*i(vdd)[last] - i_ibc_ua - i_ipa_ua - i_iota_ua - i_iped_ua
 let istartup_ua = 1e6*@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id][last]
+let ibranch_ua = 1e6*@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id][last]
 print v(ibc)[last] v(ipa)[last] v(iota)[last] v(iped)[last]
 
 * settling of ipa to 2%
 let ipa_error = abs(i(vipa)/i(vipa)[last] - 1)
 meas tran settle_s when ipa_error=0.02 cross=last
 let settle_us = settle_s*1e6
-print i_ibc_ua i_ipa_ua i_iota_ua i_iped_ua idd_ua istartup_ua settle_us
+print i_ibc_ua i_ipa_ua i_iota_ua i_iped_ua idd_ua istartup_ua ibranch_ua settle_us
 .endc
 .end
