@@ -26,10 +26,18 @@ Xbias vdd vss ibc ipa iota iped bias
 Cw_sink sink vss 15f
 Cw_pd pd vss 10f
 Cw_ref ref vss 10f
+* the pedestal's route from dcoc, as long as the sink's
+Cw_ped ref vss 15f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_bias1 ibc vss 20f
 Cw_bias2 ipa vss 20f
+* coil nodes, about 150 um of 4 um met4 and met5 to a coil of 0.11 to
+* 0.12 mm2 beside the block
+Cw_lm lm vss 20f
+Cw_lr lr vss 20f
+Cw_lp lp vss 20f
+Cw_ln ln vss 20f
 
 .ends rx_open
 

@@ -36,15 +36,23 @@ foreach level 0.5 0.8 1.1
     let vos_mv = 1e3*(v(inn) - v(inp))
     print idd_ua vos_mv
   end
-  let margin = vector(8)
+  let margin = vector(16)
   let margin[0] = abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat])
   let margin[1] = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[2] = abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[3] = abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[4] = abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[5] = abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[6] = abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[7] = abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[2] = abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[3] = abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[4] = abs(@m.xota.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[5] = abs(@m.xota.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb2.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[6] = abs(@m.xota.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[7] = abs(@m.xota.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[8] = abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[9] = abs(@m.xota.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[10] = abs(@m.xota.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[11] = abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[12] = abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[13] = abs(@m.xota.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[14] = abs(@m.xota.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[15] = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let level_margin = 1e3*vecmin(margin)
   if level_margin < $vds_margin
     set vds_margin = "$&level_margin"
