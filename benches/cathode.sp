@@ -1,0 +1,26 @@
+Front end cathode path: cathode and pdr driven together
+.param iavg=0
+.include ../spice/rx_frontend.spice
+
+* supply quiet, cathode and pdr on one driven node
+Vdd vdd 0 {vdd}
+Vpdk pdk 0 dc {vdd} ac 1
+Ipd pdk pd dc {iavg}
+
+* The photodiode is a MIM of the dummy's size, so that both follow the kit's
+* capacitor corner and the path shows the block's own imbalance.
+XCpd pd pdk sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+Xdut vdd 0 pd pdk outp outn rx_frontend
+Cop outp 0 100f
+Con outn 0 100f
+
+* differential output per volt of cathode
+.control
+ac dec 100 1e4 2e9
+let h_db = db(v(outp)-v(outn))
+let worst_db = vecmax(h_db)
+let worst_mhz = vecmax((h_db ge worst_db)*real(frequency))/1e6
+print worst_db worst_mhz
+.endc
+.end
