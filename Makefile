@@ -11,7 +11,7 @@ BUILT = build/model/rx_frontend.osdi build/coil/coil.spice build/coil/coil_tia.s
 GDS = build/gds/tia_core.gds
 
 .PHONY: all build layout picture views test pytest signoff pending budget budget-record clean records \
-	crossings mismatch overload datasheet-runs plots model-cards model-records
+	crossings mismatch overload pd-range datasheet-runs plots model-cards model-records
 
 all: build signoff
 
@@ -157,6 +157,24 @@ overload: build
 	@$(call logged,build/records/overload/range.log,$(SIGNOFF) sim $(RECORDS) overload --corner ss_hot \
 	  --at ipeak=$(call listed,$(OVERLOAD_RANGE)) -j $(RECORD_JOBS) --out build/records/overload/range)
 	$(TABULATE) overload build/records/overload --corners $(OVERLOAD_CORNERS) --out doc/records/overload.rst
+
+# Photodiode range at 0 uA: bandwidth, peaking and noise against the
+# photodiode's capacitance and series resistance
+PD_RANGE = benches/records/pd_range.toml
+PD_RANGE_RUNS = build/records/pd_range
+PD_RANGE_CORNERS = tt ss_hot
+PD_RANGE_CPD = 100f 150f 250f 350f
+PD_RANGE_RSER = 0 100
+
+pd-range: build
+	@rm -rf $(PD_RANGE_RUNS) && mkdir -p $(PD_RANGE_RUNS)
+	@(git rev-parse --short=7 HEAD; git diff --quiet HEAD -- . ':!doc' || echo with uncommitted changes) \
+	  | paste -s -d ' ' > $(PD_RANGE_RUNS)/commit
+	@$(call logged,$(PD_RANGE_RUNS)/pd_range.log,$(SIGNOFF) sim $(PD_RANGE) pd_range \
+	  --corner $(call listed,$(PD_RANGE_CORNERS)) --at cpd=$(call listed,$(PD_RANGE_CPD)) \
+	  --at rser=$(call listed,$(PD_RANGE_RSER)) -j $(RECORD_JOBS) --out $(PD_RANGE_RUNS)/run)
+	$(PYTHON) -m pamtia.pd_range $(PD_RANGE_RUNS)/pd_range.log --commit $(PD_RANGE_RUNS)/commit \
+	  --corners $(PD_RANGE_CORNERS) --cpd $(PD_RANGE_CPD) --rser $(PD_RANGE_RSER) --out doc/records/pd_range.rst
 
 # Runs behind the datasheet's plots and pin levels, two simulations at a time,
 # and the plots from them (doc/plots, made by doc/plot_datasheet.py)
