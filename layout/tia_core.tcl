@@ -19,7 +19,7 @@ set rs_l 2.28            ;# Rs, two 5.73 um stripes in parallel
 set rl_l 4.5             ;# R_L, one 5.73 um stripe each
 set rrep_l 31.35         ;# replica load, two 1.41 um stripes in series
 set cf_side 3.0
-set cdum_side 8.5
+set cdum_side 8.29
 set cbc_side 10.0
 
 # Generator geometry: finger pitch at each length, and the distances from a

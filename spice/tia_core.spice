@@ -12,7 +12,7 @@ Xdummy vdd vss ref fbr out_r tap_r lr ibc tia
 * dummy input load, 150 fF like the photodiode
 * It returns to pdr, which the integrator ties to the photodiode's cathode, so
 * cathode ripple reaches in and ref as the same displacement current.
-XCdum ref pdr sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCdum ref pdr sky130_fd_pr__cap_mim_m3_1 w=8.29 l=8.29
 
 * cascode replica, 20 uA: ibc (the cascode gate) sits 0.3 V above VGS2 so that M1 keeps its VDS
 XM2r ibc ibc rep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1 ad=0.46 as=0.46 pd=2.2 ps=2.2
