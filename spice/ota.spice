@@ -43,7 +43,11 @@ XM6 out y1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 p
 * Output load, 2.5x the diode, its gate filtered to vdd. The bias current moves
 * about 10 %/V with vdd, which the load would turn into ripple at out above the
 * loop's band; above 160 kHz the filter holds the load's VSG instead.
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+XRF1 vbp rf vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF2 rf vbpf vss sky130_fd_pr__res_high_po_0p35 l=250
+XCF1 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCF2 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XM7 out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Miller capacitor, two 29 um units (3.4 pF) for 5 to 10 MHz over corners
 XCC1 cz out sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
@@ -56,6 +60,7 @@ XRZ y1 cz vss sky130_fd_pr__res_high_po_0p69 l=3.83
 Cw_ibias ibias vss 6f
 Cw_vbp vbp vss 8f
 Cw_vbc vbc vss 3f
+Cw_vbpf vbpf vss 3f
 * fold and mirror nodes, about 30 um each
 Cw_x1 x1 vss 3f
 Cw_x2 x2 vss 3f
