@@ -22,13 +22,13 @@ XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=1
 XMB2 vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * current-source diode, the unit of the fold sources and the output load, long
 * and wide for a low VDSAT and a high output resistance in its copies
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * cascode-gate diode, narrow so that its VSG leaves the fold sources their VDSAT
 XMPC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * fold sources, 20 uA each, half to the pair and half down the cascodes
-XMP1 x1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMP2 x2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMP1 x1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+XMP2 x2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 * fold cascodes
 XMC1 y1 vbc x1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMC2 y2 vbc x2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -39,7 +39,7 @@ XMN4 y1 y2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 
 * Output driver, 25 uA near weak inversion. Above the dominant pole out sees
 * 1/gm6 against the load's gds, so gm6 sets the supply rejection there.
-XM6 out y1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XM6 out y1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * Output load, 2.5x the diode, its gate filtered to vdd. The bias current moves
 * about 10 %/V with vdd, which the load would turn into ripple at out above the
 * loop's band; above 160 kHz the filter holds the load's VSG instead.
@@ -47,7 +47,7 @@ XRF1 vbp rf vss sky130_fd_pr__res_high_po_0p35 l=250
 XRF2 rf vbpf vss sky130_fd_pr__res_high_po_0p35 l=250
 XCF1 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCF2 vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XM7 out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+XM7 out vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
 
 * Miller capacitor, two 29 um units (3.4 pF) for 5 to 10 MHz over corners
 XCC1 cz out sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
