@@ -50,11 +50,6 @@ XCpf2 gate_p vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XMp ref gate_p src_p vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.2 ps=11.2
 XRp src_p vss vss sky130_fd_pr__res_high_po_1p41 l=31.6
 
-* Switched-off copies match the two inputs' drain capacitance: the main sink's
-* size at ref and the pedestal's at the sink's drain, gate and source at vss.
-XMsx ref vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=44.6 ps=44.6
-XMpx sink vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=11.2 ps=11.2
-
 * Wire load estimates, met1 and met2 at about 0.08 fF/um with their vias, in
 * a block of about 140 by 130 um
 * R_int ends to the OTA gates, about 80 um each

@@ -26,8 +26,6 @@ Xbias vdd vss ibc ipa iota iped bias
 Cw_sink sink vss 15f
 Cw_pd pd vss 10f
 Cw_ref ref vss 10f
-* the pedestal's route from dcoc, as long as the sink's
-Cw_ped ref vss 15f
 Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_bias1 ibc vss 20f
