@@ -80,7 +80,7 @@ RECORDS = benches/records/corner_runs.toml
 TABULATE = $(PYTHON) benches/records/tabulate.py
 RECORD_JOBS ?= 2
 CROSSINGS = ss_cold_rclow ff_hot_rchigh ss_hot_rclow ff_hot_rclow
-CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup
+CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup psrr cathode
 BLOCK_BENCHES = blk_ota blk_bias blk_bias_restart blk_postamp_hd3
 MISMATCH_CORNERS = tt ss_hot ff_cold
 OVERLOAD_CORNERS = ss_hot ff_cold
@@ -112,7 +112,7 @@ crossings: build
 	@rm -rf build/records/crossings && mkdir -p build/records/crossings
 	@for corner in $(CROSSINGS); do \
 	  $(call logged,build/records/crossings/$$corner.log,$(SIGNOFF) sim $(RECORDS) $(CROSSING_BENCHES) \
-	    --corner $$corner -j $(RECORD_JOBS) --out build/records/crossings/$$corner); \
+	    --corner $$corner --samples 0 -j $(RECORD_JOBS) --out build/records/crossings/$$corner); \
 	done
 	@$(call logged,build/records/crossings/blocks.log,$(SIGNOFF) sim $(RECORDS) $(BLOCK_BENCHES) \
 	  --corner $(call listed,tt $(CROSSINGS)) -j $(RECORD_JOBS) --out build/records/crossings/blocks)

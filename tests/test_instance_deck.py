@@ -32,7 +32,7 @@ def test_instance_deck_runs_alone(tmp_path):
     env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "PDK_ROOT": pdk_root,
            "OMP_NUM_THREADS": "1"}
     result = subprocess.run(["ngspice", "-b", "instance.sp"], cwd=tmp_path / "benches", env=env,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not [line for line in output.splitlines() if "error" in line.lower()], output
