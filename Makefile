@@ -195,6 +195,8 @@ datasheet-runs: build
 	@$(call datasheet_sim,coil,coil --corner tt)
 	@$(call datasheet_sim,levels,levels --corner $(CORNERS) --at iavg=0$(comma)250u$(comma)500u)
 	@$(call datasheet_sim,power,power --corner $(CORNERS))
+	@$(call datasheet_sim,psrr,psrr --corner $(CORNERS) --at iavg=0$(comma)500u --samples 0)
+	@$(call datasheet_sim,cathode,cathode --corner $(CORNERS) --at iavg=0$(comma)500u --samples 0)
 
 # The model's curves come from build/signoff/tia and build/records/model_eye;
 # SOURCE, if given, names the signoff run in the PNG.

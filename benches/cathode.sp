@@ -22,5 +22,6 @@ let h_db = db(v(outp)-v(outn))
 let worst_db = vecmax(h_db)
 let worst_mhz = vecmax((h_db ge worst_db)*real(frequency))/1e6
 print worst_db worst_mhz
+write cathode.raw v(outp) v(outn)
 .endc
 .end

@@ -55,7 +55,17 @@ MODEL_RUNS = ROOT / "build" / "signoff" / "tia" / "spec" / "model"
 # coil bench: subcircuit and the source that drives its port 1
 COILS = {"coil": ("vcoil", "tab:blue"), "coil_tia": ("vtia", "tab:orange")}
 
+# supply-rejection benches: raw file, panel title and what the 1 V AC drives
+SUPPLY_PATHS = {"psrr": ("psrr.raw", "Supply path", "vdd"),
+                "cathode": ("cathode.raw", "Cathode path", "cathode and pdr")}
+SUPPLY_IAVG = {"0": "0.0", "500": "500u"}
+SUPPLY_SPAN = (1e4, 2e9)
+SUPPLY_LIMIT_DB = -30
+# the logs print worst_db to 0.001 dB
+SUPPLY_TOLERANCE_DB = 0.01
+
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (\S+=.*)$")
+ROW_LINE = re.compile(r"^row (\S+), (\S+) on the \S+: ")
 EXIT_LINE = re.compile(r"^exit status (\d+) after \d+ s$")
 RECORD_RUN = re.compile(r"runs of `([^`]+)` on commit (\w+)")
 
@@ -77,15 +87,26 @@ class Run:
         status = EXIT_LINE.match(lines[-1])
         if not status:
             raise PlotError(f"{self.log}: no exit status, the run was cut short")
-        if status.group(1) != "0":
-            raise PlotError(f"{self.log}: signoff sim exited with status {status.group(1)}")
         self.figures = {}
-        for line in lines[1:]:
+        self.missed = []
+        other = []
+        for line in lines[1:-1]:
             match = FIGURE_LINE.match(line)
+            row = ROW_LINE.match(line)
             if match:
                 bench, corner, condition, values = match.groups()
                 pairs = dict(pair.split("=", 1) for pair in values.split(", "))
                 self.figures[(bench, corner, condition.strip())] = pairs
+            elif row and row.group(2) == "missed":
+                self.missed.append(row.group(1))
+            elif not (row and row.group(2) == "met") and not line.startswith("Not a sign-off."):
+                other.append(line)
+
+        # A missed row also ends signoff sim with status 1, and its curves still
+        # belong in the datasheet. Any other line, such as a failed run, fails.
+        if status.group(1) != "0" and (other or not self.missed):
+            reason = f": {other[0]}" if other else ""
+            raise PlotError(f"{self.log}: signoff sim exited with status {status.group(1)}{reason}")
         self.folder = Path(runs) / name / "spec"
 
     def raw(self, bench, case, name, plotname=None):
@@ -423,6 +444,54 @@ def plot_linearity(out, model_path=MODEL_LINEARITY, transistor_path=TRANSISTOR_T
          f"{record_source(model_path)}")
 
 
+# Supply rejection
+
+def supply_curve(run, bench, corner, iavg):
+    """Frequency and differential output per volt (dB) of one run, which must span the
+    row's sweep and peak at the worst_db that its log printed."""
+    raw_name = SUPPLY_PATHS[bench][0]
+    case = f"{corner}_iavg_{iavg}"
+    path = run.folder / bench / case / raw_name
+    plot = run.raw(bench, case, raw_name)
+    frequency = np.real(plot["frequency"])
+    gain_db = 20 * np.log10(np.abs(differential(plot)))
+    low, high = SUPPLY_SPAN
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise PlotError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                        f"not from {low:g} to {high:g} Hz")
+    printed = run.figure(bench, corner, "worst_db", f"iavg={iavg}")
+    if abs(gain_db.max() - printed) > SUPPLY_TOLERANCE_DB:
+        raise PlotError(f"{path}: worst {gain_db.max():.3f} dB, the log printed {printed:g} dB")
+    return frequency, gain_db
+
+
+def plot_supply(runs, out, source):
+    figure, panels = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for axes, (bench, (_, title, driven)) in zip(panels, SUPPLY_PATHS.items()):
+        for corner in CORNERS:
+            for label, iavg in SUPPLY_IAVG.items():
+                frequency, gain_db = supply_curve(runs[bench], bench, corner, iavg)
+                axes.semilogx(frequency, gain_db, color=COLORS[corner],
+                              linestyle="-" if label == "0" else "--", linewidth=1)
+        axes.axhline(SUPPLY_LIMIT_DB, color="gray", linewidth=0.8, linestyle=":")
+        axes.set_title(f"{title}, 1 V AC on {driven} ({bench} bench)", fontsize=9)
+        axes.set_ylim(top=-10)
+        axes.set_ylabel("outp - outn per volt (dB)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", linewidth=0.3)
+
+    handles = [plt.Line2D([], [], color=COLORS[corner], label=corner) for corner in CORNERS]
+    handles += [plt.Line2D([], [], color="black", linestyle=style, label=f"{label} uA")
+                for style, label in (("-", "0"), ("--", "500"))]
+    handles.append(plt.Line2D([], [], color="gray", linewidth=0.8, linestyle=":",
+                              label=f"limit, {SUPPLY_LIMIT_DB} dB"))
+    panels[1].legend(handles=handles, fontsize=6, ncol=4, loc="lower right")
+    panels[1].set_xlim(*SUPPLY_SPAN)
+    panels[1].set_xlabel("Frequency (Hz)")
+    figure.suptitle("Differential output per volt of ripple, extracted core", fontsize=10)
+    save(figure, out, "supply", source)
+
+
 # Figures for the datasheet's text
 
 def print_figures(runs):
@@ -469,6 +538,26 @@ def print_figures(runs):
                            f"at {f / 1e6:g} MHz" for f in (1e6, 100e6, 1e9))
         print(f"  {corner:8} pA/sqrt(Hz): {points}")
 
+    print_supply(runs)
+
+    for name, run in runs.items():
+        if run.missed:
+            print(f"Rows missed in {name}.log: {', '.join(run.missed)}")
+
+
+def print_supply(runs):
+    for bench, (_, title, driven) in SUPPLY_PATHS.items():
+        print(f"{title}, worst outp - outn per volt on {driven} from 10 kHz to 2 GHz "
+              f"({bench} bench, limit {SUPPLY_LIMIT_DB} dB)")
+        for corner in CORNERS:
+            worst = []
+            for label, iavg in SUPPLY_IAVG.items():
+                condition = f"iavg={iavg}"
+                worst.append((runs[bench].figure(bench, corner, "worst_db", condition), label,
+                              runs[bench].figure(bench, corner, "worst_mhz", condition)))
+            cases = ", ".join(f"{label} uA {db:.2f} dB at {mhz:g} MHz" for db, label, mhz in worst)
+            print(f"  {corner:8} {cases}, worst {max(worst)[0]:.2f} dB")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plot_datasheet.py")
@@ -486,7 +575,7 @@ def main(argv=None):
 
     try:
         commit = commit_of(args.runs)
-        names = ["ac", "noise", "eye_tt", "thd", "coil", "levels", "power"]
+        names = ["ac", "noise", "eye_tt", "thd", "coil", "levels", "power", "psrr", "cathode"]
         runs = {name: Run(args.runs, name) for name in names}
         Path(args.out).mkdir(parents=True, exist_ok=True)
         source = f"make datasheet-runs on commit {commit}"
@@ -494,6 +583,7 @@ def main(argv=None):
         plot_noise(runs["noise"], args.out, source)
         plot_eye(runs["eye_tt"], args.out, source)
         plot_coils(runs["coil"], args.out, source)
+        plot_supply(runs, args.out, source)
         plot_linearity(args.out, args.model_linearity, args.transistor_thd)
         plot_model_eye(args.model_eye, args.out, "model_eye_long.raw and eye.txt of "
                        f"{record_source(MODEL_EYE_TABLE)}")

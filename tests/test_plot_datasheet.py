@@ -4,6 +4,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from PIL import Image
+
+from conftest import write_ascii_raw
 
 ROOT = Path(__file__).parent.parent
 SPEC = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "doc" / "plot_datasheet.py")
@@ -195,3 +198,118 @@ def test_record_without_its_run_fails(tmp_path):
         plot_datasheet.record_source(path)
     with pytest.raises(PlotError, match="names no run"):
         plot_datasheet.record_source(tmp_path / "missing.csv")
+
+
+def test_log_with_missed_rows_reads(tmp_path):
+    (tmp_path / "psrr.log").write_text(
+        "$ signoff sim x psrr\npsrr tt iavg=0.0: worst_db=-29.2, worst_mhz=2000\n"
+        "row supply_rejection, missed on the schematic: -29.2 dB (at most -30) at tt iavg=0.0\n"
+        "Not a sign-off. Schematic of coil; runs in x\nexit status 1 after 9 s\n")
+    run = plot_datasheet.Run(tmp_path, "psrr")
+    assert run.missed == ["supply_rejection"]
+    assert run.figure("psrr", "tt", "worst_db", "iavg=0.0") == -29.2
+
+
+@pytest.mark.parametrize("lines", [
+    "row supply_rejection, met on the schematic: -33 dB (at most -30) at tt iavg=0.0\n",
+    "row supply_rejection, missed on the schematic: -29 dB (at most -30) at tt iavg=0.0\n"
+    "psrr ss_hot iavg=0.0: tia_core can't be extracted\n",
+])
+def test_status_without_only_missed_rows_fails(tmp_path, lines):
+    (tmp_path / "psrr.log").write_text(
+        "$ signoff sim x psrr\npsrr tt iavg=0.0: worst_db=-29.2, worst_mhz=2000\n"
+        + lines + "exit status 1 after 9 s\n")
+    with pytest.raises(PlotError, match="status 1"):
+        plot_datasheet.Run(tmp_path, "psrr")
+
+
+# Supply rejection from a synthetic set of runs
+
+SUPPLY_FREQUENCY = np.logspace(4, math.log10(2e9), 41)
+
+
+def supply_response(corner, iavg):
+    """A first-order rise to a plateau, a little different in every run."""
+    offset = plot_datasheet.CORNERS.index(corner) + (2 if iavg == "500u" else 0)
+    plateau = 10 ** ((-40 + offset) / 20)
+    return plateau * 1j * SUPPLY_FREQUENCY / (1e8 + 1j * SUPPLY_FREQUENCY)
+
+
+def write_supply_runs(folder):
+    runs = {}
+    for bench, (raw_name, _, _) in plot_datasheet.SUPPLY_PATHS.items():
+        lines = [f"$ signoff sim x {bench}"]
+        for corner in plot_datasheet.CORNERS:
+            for iavg in plot_datasheet.SUPPLY_IAVG.values():
+                response = supply_response(corner, iavg)
+                case = folder / bench / "spec" / bench / f"{corner}_iavg_{iavg}"
+                case.mkdir(parents=True)
+                write_ascii_raw(case / raw_name, "AC Analysis",
+                                {"frequency": SUPPLY_FREQUENCY + 0j, "v(outp)": response / 2,
+                                 "v(outn)": -response / 2})
+                worst = 20 * np.log10(np.abs(response)).max()
+                lines.append(f"{bench} {corner} iavg={iavg}: worst_db={worst:.3f}, worst_mhz=2000")
+        lines.append("exit status 0 after 9 s")
+        (folder / f"{bench}.log").write_text("\n".join(lines) + "\n")
+        runs[bench] = plot_datasheet.Run(folder, bench)
+    return runs
+
+
+def test_supply_plot_from_synthetic_runs(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    plot_datasheet.plot_supply(runs, tmp_path, "make datasheet-runs on commit 1234567")
+    with Image.open(tmp_path / "supply.png") as image:
+        assert image.size == (600, 400)
+        assert "make datasheet-runs on commit 1234567" in image.info["Description"]
+
+
+def test_supply_curve_is_the_differential_response(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    frequency, gain_db = plot_datasheet.supply_curve(runs["cathode"], "cathode", "ss_hot", "500u")
+    assert frequency == pytest.approx(SUPPLY_FREQUENCY)
+    assert gain_db == pytest.approx(20 * np.log10(np.abs(supply_response("ss_hot", "500u"))))
+
+
+def test_supply_figures_printed(tmp_path, capsys):
+    plot_datasheet.print_supply(write_supply_runs(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("Supply path")
+    assert lines[1].split() == ["tt", "0", "uA", "-40.01", "dB", "at", "2000", "MHz,", "500", "uA",
+                                "-38.01", "dB", "at", "2000", "MHz,", "worst", "-38.01", "dB"]
+    assert lines[5].startswith("Cathode path")
+
+
+def test_supply_missing_raw_fails(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    (tmp_path / "psrr" / "spec" / "psrr" / "ff_cold_iavg_500u" / "psrr.raw").unlink()
+    with pytest.raises(plot_datasheet.rawfile.RawFileError, match="cannot read"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
+    assert not (tmp_path / "supply.png").exists()
+
+
+def test_supply_garbled_raw_fails(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    path = tmp_path / "cathode" / "spec" / "cathode" / "tt_iavg_0.0" / "cathode.raw"
+    path.write_text(path.read_text()[:-400])
+    with pytest.raises(plot_datasheet.rawfile.RawFileError, match="truncated"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
+
+
+def test_supply_raw_of_another_run_fails(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    source = tmp_path / "psrr" / "spec" / "psrr"
+    (source / "tt_iavg_0.0" / "psrr.raw").write_bytes(
+        (source / "ss_hot_iavg_0.0" / "psrr.raw").read_bytes())
+    with pytest.raises(PlotError, match="worst -39.011 dB, the log printed -40.011 dB"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
+
+
+def test_supply_short_sweep_fails(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    case = tmp_path / "cathode" / "spec" / "cathode" / "ss_cold_iavg_0.0"
+    response = supply_response("ss_cold", "0.0")[:-5]
+    write_ascii_raw(case / "cathode.raw", "AC Analysis",
+                    {"frequency": SUPPLY_FREQUENCY[:-5] + 0j, "v(outp)": response / 2,
+                     "v(outn)": -response / 2})
+    with pytest.raises(PlotError, match="the sweep runs from"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
