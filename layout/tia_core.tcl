@@ -19,7 +19,7 @@ set rs_l 2.28            ;# Rs, two 5.73 um stripes in parallel
 set rl_l 4.5             ;# R_L, one 5.73 um stripe each
 set rrep_l 31.35         ;# replica load, two 1.41 um stripes in series
 set cf_side 3.0
-set cdum_side 8.29
+set cdum_side 8.30
 set cbc_side 10.0
 
 # Generator geometry: finger pitch at each length, and the distances from a
@@ -36,6 +36,9 @@ set row1 0.0             ;# M1 of both TIAs, common centroid
 set row2 7.0             ;# cascodes above their own M1 halves
 set tia_cells {-15 -5 5 15}
 set tia_dummy 21.5
+set lane_step 0.8        ;# in and ref lanes, below and above the middle of the M1 vss plate
+set shield_gap 0.7       ;# from each lane to its vss shield
+set tap_step 1.5         ;# input taps, outward from the middle of each M1 half
 set res_pad 12.6         ;# lower contact heads of Rb and Rf
 set rb_x {3.8 11.4}
 set rf_x 17.6
@@ -221,18 +224,47 @@ rect m2 -$ring_in [expr {$m1_lower-1.0}] $ring_in [expr {$m1_lower+1.0}]
 via via1 -$ring_in $m1_lower 0.3 1.6
 via via1 $ring_in $m1_lower 0.3 1.6
 
-# gates: in along the lower bars, ref along the upper bars, ibc along the
-# cascodes' lower bars
-bus $m1_bottom [expr {$left - 1.5}] [expr {$tia_dummy + 1.0}]
-bus $m1_top [expr {-$tia_dummy - 1.0}] [expr {[lindex $cdum_at 0] - 5.6}]
+# gates: every M1 half is tapped on its lower bar, away from the d1 straps,
+# and each input joins its two halves on its own m4 lane over the vss plate.
+# ibc runs along the cascodes' lower bars.
+set lane_m [expr {$m1_lower - $lane_step}]
+set lane_r [expr {$m1_lower + $lane_step}]
 bus $m2_bottom [expr {-$tia_dummy - 1.0}] [expr {$right + 0.8}]
 foreach x $tia_cells who $owner {
+    bus $m1_bottom [expr {$x-4.4}] [expr {$x+4.4}]
     foreach dx {-3 0 3} {
-        if {$who eq "m"} {bar_via [expr {$x+$dx}] $m1_bottom} else {bar_via [expr {$x+$dx}] $m1_top}
+        bar_via [expr {$x+$dx}] $m1_bottom
         bar_via [expr {$x+$dx}] $m2_bottom
     }
+    set tap [expr {$x < 0 ? $x-$tap_step : $x+$tap_step}]
+    set lane [set lane_$who]
+    # as wide as its via3 landing, since a narrower tap leaves m3 notches (m3.2)
+    rect m3 [expr {$tap-0.26}] [expr {$m1_bottom-0.23}] [expr {$tap+0.26}] [expr {$lane+0.26}]
+    via via2 $tap $m1_bottom 0.3 0.3
+    via via3 $tap $lane 0.32 0.32
 }
-label_on in m2 [expr {$left-1.5}] [expr {$m1_bottom-0.2}] [expr {$left-1.0}] [expr {$m1_bottom+0.2}]
+
+# The lanes mirror each other inside the ring. Outside it, in ends at its pin
+# on the left edge and ref runs on to the top plate of Cdum.
+set lane_reach [expr {[lindex $tia_cells 3] + $tap_step + 0.3}]
+set lane_out [expr {$left - 1.5}]
+rect m4 $lane_out [expr {$lane_m-0.2}] $lane_reach [expr {$lane_m+0.2}]
+rect m4 -$lane_reach [expr {$lane_r-0.2}] [expr {[lindex $cdum_at 0]-1.0}] [expr {$lane_r+0.2}]
+
+# vss shields outside the lanes, tied to the plate past the other lane's end.
+# Without them the upper lane picked up the d1 strap of every half it passed.
+set shield_m [expr {$lane_m - 0.35 - $shield_gap}]
+set shield_r [expr {$lane_r + 0.35 + $shield_gap}]
+set tie [expr {$lane_reach + 1.7}]
+rect m4 -$ring_in [expr {$shield_m-0.15}] [expr {$tie+0.15}] [expr {$shield_m+0.15}]
+rect m4 [expr {$tie-0.15}] $shield_m [expr {$tie+0.15}] $lane_m
+stack 2 4 $tie $lane_m
+rect m4 [expr {-$tie-0.15}] [expr {$shield_r-0.15}] $ring_in [expr {$shield_r+0.15}]
+rect m4 [expr {-$tie-0.15}] $lane_r [expr {-$tie+0.15}] $shield_r
+stack 2 4 -$tie $lane_r
+
+label_on in m4 $lane_out [expr {$lane_m-0.2}] [expr {$lane_out+0.5}] [expr {$lane_m+0.2}]
+label_on ref m4 [expr {$right+0.6}] [expr {$lane_r-0.2}] [expr {$right+1.2}] [expr {$lane_r+0.2}]
 
 # d1 of each half straight up to its cascode, and the two halves of each
 # device joined on m4 across the drops
@@ -311,16 +343,11 @@ foreach sign {-1 1} who {m r} {
     set fb_name [expr {$who eq "m" ? "fb" : "fbr"}]
     label_on $fb_name m3 [expr {$cx-0.5}] [expr {$fb_y-0.4}] [expr {$cx+0.5}] [expr {$fb_y+0.4}]
 }
-label_on ref m2 [expr {$right+0.6}] [expr {$m1_top-0.2}] [expr {$right+1.2}] [expr {$m1_top+0.2}]
 
 # Dummy input load and cascode-gate capacitor outside the ring, on the right
 
 lassign $cdum_at cx cy
 place $cdum_cell cdum $cx $cy
-# clear of the capm spacing to other m3, 1.34 um
-set via_x [expr {$right + 0.6}]
-stack 2 4 $via_x $m1_top
-rect m4 [expr {$via_x-0.3}] [expr {$m1_top-0.3}] [expr {$cx-1.0}] [expr {$m1_top+0.3}]
 # bottom plate straight down to the pdr pad, on the side away from ref
 set plate_x [expr {$cx - 0.73}]
 rect m3 [expr {$plate_x-1.0}] [expr {$pdr_y-0.5}] [expr {$plate_x+1.0}] [expr {$cy-$cdum_side/2.0}]

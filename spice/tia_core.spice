@@ -9,10 +9,11 @@
 Xmain vdd vss in fb out_m tap_m lm ibc tia
 Xdummy vdd vss ref fbr out_r tap_r lr ibc tia
 
-* dummy input load, 150 fF like the photodiode
+* dummy input load, 142.8 fF at tt, which with the 6.8 fF between its layout
+* wiring and pdr matches the 149.65 fF photodiode
 * It returns to pdr, which the integrator ties to the photodiode's cathode, so
 * cathode ripple reaches in and ref as the same displacement current.
-XCdum ref pdr sky130_fd_pr__cap_mim_m3_1 w=8.29 l=8.29
+XCdum ref pdr sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30
 
 * cascode replica, 20 uA: ibc (the cascode gate) sits 0.3 V above VGS2 so that M1 keeps its VDS
 XM2r ibc ibc rep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 nf=1 ad=0.46 as=0.46 pd=2.2 ps=2.2
