@@ -13,6 +13,8 @@ Cw_pd pd 0 10f
 Isink pd 0 {pedestal}
 Iped ref 0 {pedestal}
 Cw_ref ref 0 10f
+* the pedestal's route from dcoc, as in rx_open
+Cw_ped ref 0 15f
 Xcore vdd 0 pd pd ref ref pdk outp outn lm lr lp ln ibc ipa tap_m tap_r pa_inn pa_inp tia_core_split
 
 * drive as the TIA gives it: the taps' operating points, the signal vd on
@@ -28,6 +30,11 @@ Xcoil_m vdd lm 0 coil_tia
 Xcoil_r vdd lr 0 coil_tia
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
+* coil nodes, as in rx_open: about 150 um of 4 um met4 and met5 to each coil
+Cw_lm lm 0 20f
+Cw_lr lr 0 20f
+Cw_lp lp 0 20f
+Cw_ln ln 0 20f
 
 Xbias vdd 0 ibc ipa iota iped bias
 * The OTA's and the pedestal's bias currents have no load in this run; each

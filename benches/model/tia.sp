@@ -15,6 +15,8 @@ Cw_pd in 0 10f
 Isink in 0 {pedestal}
 Iped ref 0 {pedestal}
 Cw_ref ref 0 10f
+* the pedestal's route from dcoc, as in rx_open
+Cw_ped ref 0 15f
 
 * the sinks' drain capacitances from the offset loop's block run, and the
 * wire estimate of the sink's drain
@@ -34,6 +36,11 @@ Xcoil_m vdd lm 0 coil_tia
 Xcoil_r vdd lr 0 coil_tia
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
+* coil nodes, as in rx_open: about 150 um of 4 um met4 and met5 to each coil
+Cw_lm lm 0 20f
+Cw_lr lr 0 20f
+Cw_lp lp 0 20f
+Cw_ln ln 0 20f
 
 Xbias vdd 0 ibc ipa iota iped bias
 * The OTA's and the pedestal's bias currents have no load in this run; each
