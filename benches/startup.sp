@@ -22,6 +22,10 @@ Xheld vdd2 0 pd2 pdk2 outp2 outn2 rx_frontend
 Cop2 outp2 0 100f
 Con2 outn2 0 100f
 .ic v(xheld.xopen.xbias.ng)=0 v(xheld.xopen.xbias.pg)={vdd}
+* The held state has many nodes with no bias current. With ngspice's default
+* of 100 iterations the operating point failed at ss_cold, and the transient
+* fallback found the running state instead, so nothing was released.
+.option itl1=1000
 
 .control
 tran 5n 60u 0 5n
@@ -35,7 +39,9 @@ let bad1 = (abs(v(outp1)-v(outn1)) gt 0.01) or (idd1 lt 0.9*idd1[last]) or (idd1
 let bad2 = (abs(v(outp2)-v(outn2)) gt 0.01) or (idd2 lt 0.9*idd2[last]) or (idd2 lt 2e-3)
 let settle_us = vecmax(bad1*time)*1e6
 print settle_us
-let settle_us = vecmax(bad2*time)*1e6
+* A held copy that already draws the running current at time 0 was never
+* held, so its release shows nothing: it is given 1 ms, past any limit.
+let settle_us = vecmax(bad2*time)*1e6 + 1000*(idd2[0] gt 2e-3)
 print settle_us
 let idd_ma = idd1[last]*1000
 print idd_ma
