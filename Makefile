@@ -93,13 +93,15 @@ listed = $(subst $(space),$(comma),$(strip $(1)))
 # leading mismatch terms, each from a copy with one pair's mismatch removed
 # The kit's device subcircuits divide their mismatch by sqrt(W*L*mult) and use
 # mult nowhere else, so mult=1e12 removes it and leaves every other draw alone.
-LEADING = tia_pair ota_pair ota_load
+LEADING = tia_pair ota_pair ota_fold ota_mirror
 tia_pair_file = spice/tia.spice
 tia_pair_devices = XM1
 ota_pair_file = spice/ota.spice
 ota_pair_devices = XM1 XM2
-ota_load_file = spice/ota.spice
-ota_load_devices = XM3 XM4
+ota_fold_file = spice/ota.spice
+ota_fold_devices = XMP1 XMP2
+ota_mirror_file = spice/ota.spice
+ota_mirror_devices = XMN3 XMN4
 
 # one signoff sim call into a log: the command, its output, exit status and wall time
 logged = start=$$(date +%s); echo "\$$ $(2)" > $(1); $(2) >> $(1) 2>&1; status=$$?; \
