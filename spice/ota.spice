@@ -23,8 +23,10 @@ XMB2 vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=1
 * current-source diode, the unit of the fold sources and the output load, long
 * and wide for a low VDSAT and a high output resistance in its copies
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-* cascode-gate diode, narrow so that its VSG leaves the fold sources their VDSAT
-XMPC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode-gate diode, narrow so that its VSG leaves the fold sources their
+* VDSAT, and 4 um wide so that XMB2 keeps its own at ss, 100 C and low-resistance
+* poly, where the bias runs 1.5 times its current (3 um left it 22 mV)
+XMPC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold sources, 20 uA each, half to the pair and half down the cascodes
 XMP1 x1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28

@@ -1,0 +1,39 @@
+OTA cascode-gate reference out of headroom at hot, low-resistance corners
+========================================================================
+
+``make crossings`` on commit 93df3f7 read a headroom of 22.35 mV at
+ss_hot_rclow (ss, 1.62 V, 100 C, low-resistance poly), against the own row's
+50 mV, with every locked corner met (119 mV at ss_hot). The device was in
+the integrator's OTA.
+
+Cause
+-----
+
+The OTA's cascode-gate reference is the PMOS diode XMPC fed by the NMOS
+XMB2, a copy of the bias diode. With low-resistance poly at 100 C the bias
+block delivers about 1.5 times its current, and the narrow XMPC (3 um by
+4 um) then needed 1.35 V of VSG. Its gate node vbc, which is XMB2's drain,
+fell to 0.27 V against XMB2's VDSAT of 0.25 V (operating point of the
+headroom bench at ss_hot_rclow, printed from a copy of its deck).
+
+Fix
+---
+
+XMPC is 4 um wide. ``signoff sim benches/records/corner_runs.toml headroom
+--corner tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow,ff_hot_rchigh,ss_hot_rclow,ff_hot_rclow
+--samples 0``, run on the working copy for each width:
+
+=====  ==========  =============  ==================  =========================
+Width  tt (mV)     ss_cold (mV)   ss_hot_rclow (mV)   Smallest, every corner
+=====  ==========  =============  ==================  =========================
+3 um   189.5       173.3          22.35 (XMB2)        22.35 mV
+4 um   142.6       119.7          52.4 (core)         52.4 mV, post-amp tails
+5 um   97.4        82.2           52.4 (core)         52.4 mV
+8 um   17.5        18.9           3.2                 1.2 mV, fold sources
+=====  ==========  =============  ==================  =========================
+
+A wider diode lowers its VSG, which lifts vbc and with it the fold nodes,
+and past 5 um the fold sources lose their VDSAT instead. At 4 um the
+smallest margin over the locked corners stays 119 mV (ss_hot, a core
+device), and at the crossings 52.4 mV in the post-amplifier tails, as
+before the new OTA. The OTA's phase margin at tt is 81.1 degrees.
