@@ -21,19 +21,19 @@ Fix
 
 XMPC is 4 um wide. ``signoff sim benches/records/corner_runs.toml headroom
 --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_rclow,ff_hot_rchigh,ss_hot_rclow,ff_hot_rclow
---samples 0``, run on the working copy for each width:
+--samples 0`` reads:
 
-=====  ==========  =============  ==================  =========================
-Width  tt (mV)     ss_cold (mV)   ss_hot_rclow (mV)   Smallest, every corner
-=====  ==========  =============  ==================  =========================
-3 um   189.5       173.3          22.35 (XMB2)        22.35 mV
-4 um   142.6       119.7          52.4 (core)         52.4 mV, post-amp tails
-5 um   97.4        82.2           52.4 (core)         52.4 mV
-8 um   17.5        18.9           3.2                 1.2 mV, fold sources
-=====  ==========  =============  ==================  =========================
+========================  ==========  =============  ==================  ========================
+Width, commit             tt (mV)     ss_cold (mV)   ss_hot_rclow (mV)   Smallest, every corner
+========================  ==========  =============  ==================  ========================
+3 um, 93df3f7             189.5       173.3          22.35 (XMB2)        22.35 mV
+4 um, 98b46d0             142.6       119.7          52.4 (core)         52.4 mV, post-amp tails
+========================  ==========  =============  ==================  ========================
 
-A wider diode lowers its VSG, which lifts vbc and with it the fold nodes,
-and past 5 um the fold sources lose their VDSAT instead. At 4 um the
+A wider diode lowers its VSG, which lifts vbc and with it the fold nodes, so
+the margin moves from XMB2 to the fold sources at the cold corners (tt and
+ss_cold fall from 189.5 and 173.3 mV to 142.6 and 119.7 mV). At 4 um the
 smallest margin over the locked corners stays 119 mV (ss_hot, a core
-device), and at the crossings 52.4 mV in the post-amplifier tails, as
-before the new OTA. The OTA's phase margin at tt is 81.1 degrees.
+device), and at the crossings it is 52.4 mV in the post-amplifier tails, as
+before the new OTA. The OTA's phase margin at tt reads 81.1 degrees
+(``signoff sim signoff/tia.toml ota --corner tt``).
