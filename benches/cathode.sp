@@ -7,8 +7,10 @@ Vdd vdd 0 {vdd}
 Vpdk pdk 0 dc {vdd} ac 1
 Ipd pdk pd dc {iavg}
 
-* The photodiode is a MIM of the dummy's size, so that both follow the kit's
-* capacitor corner and the path shows the block's own imbalance.
+* The photodiode is a MIM of 8.5 um, 150 fF at tt, so that it follows the
+* kit's capacitor corner as the dummy does and the path shows the block's own
+* imbalance. The dummy's 8.30 um MIM with its 6.8 fF of drawn wiring from ref
+* to pdr (extracted) makes the same 150 fF.
 XCpd pd pdk sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 Xdut vdd 0 pd pdk outp outn rx_frontend

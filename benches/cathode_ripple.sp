@@ -13,7 +13,8 @@ Xdut vdd 0 pd pdk outp outn rx_frontend
 Cop outp 0 100f
 Con outn 0 100f
 
-* lone MIM of the dummy's size, for its value at this corner
+* lone MIM of the cathode bench's photodiode (8.5 um, 150 fF at tt), for its
+* value at this corner
 Vmim mim 0 dc 0 ac 1
 XCmim mim 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
