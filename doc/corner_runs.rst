@@ -17,20 +17,21 @@ because CI runs every configuration there. It is meant for ``signoff sim``
 only, since ``signoff run`` on it would run every row at six corners.
 
 ============  ===============================================  ======================
-Target        Runs                                             Wall time
+Target        Runs                                             Wall time, 2 at a time
 ============  ===============================================  ======================
-crossings     rows of the front end and block benches at the   29 s
-              two crossings
-mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  18 min
-              and ff_cold, and four copies at tt for the
+crossings     rows of the front end and block benches at the   3 min 38 s
+              four crossings
+mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  31 min
+              and ff_cold, and five runs at tt for the
               leading terms
-overload      0 to 1 mA and back at ss_hot and ff_cold, and     30 s
+overload      0 to 1 mA and back at ss_hot and ff_cold, and    2 min 41 s
               smaller steps at ss_hot
 records       all three in turn
 ============  ===============================================  ======================
 
-Each generated file names the commit and the commands that made it, with
-their exit status and wall time. A run that fails or prints something
+The wall times are the sums of the commands' times in the records of commit
+3bb9224, with the default ``RECORD_JOBS``. Each generated file names the
+commit and the commands that made it, with their exit status and wall time. A run that fails or prints something
 unexpected shows there, and a missing log stops the table script with an
 error. ``RECORD_JOBS`` sets the simulations that each ``signoff sim`` call
 keeps going at once (default 2).
@@ -63,24 +64,47 @@ crossing with the iota current that the bias block bench gives at that corner.
 
 .. include:: records/crossings.rst
 
-The figures in the rest of this note are from ``make records
-RECORD_JOBS=4`` on commit 81776f2. The uncommitted changes of that run were
-in README.md, signoff/pending and doc/ only, so every circuit, bench and
-configuration was the commit's.
+The crossings above are from ``make crossings`` on commit 3bb9224. The rows
+judge the noise, the supply rejection and the cathode path at 0 and 500 uA
+of average photocurrent, as CI does.
 
-Every row is met at every crossing. The headroom is smallest at ss_hot_rclow
-(52.1 mV, the post-amplifier tails), the bandwidth at ff_hot_rchigh
-(1343 MHz, against 1373 MHz at ss_hot) and the transimpedance at
-ss_cold_rclow (63.57 dBohm, because the low resistor corner shortens Rf).
-The noise is highest at ss_hot_rclow (317.7 nA), where the larger bias
-current raises the sinks' and the post-amplifier's share; that is under the
-specification's 400 nA, but over the 300 nA that we aimed at for ss_hot.
+Two figures miss at a crossing, each by less than 1 dB, and both stand in
+signoff/pending:
+
+- supply_rejection reads -29.83 dB at ss_cold_rclow (500 uA, -30.01 dB at
+  0 uA), at 2 GHz. The low capacitor corner makes the dummy's 150 fF about
+  131 fF while the testbench's photodiode stays an ideal 150 fF, so the two
+  inputs turn the ripple that vdd puts on both TIAs into unequal currents at
+  the top of the band. The locked ff_cold corner has the same capacitor
+  corner and reads -31.0 dB. This is the split of the second-version plan's
+  review (finding 31): a photodiode that does not follow the kit's MIM sets
+  a floor that the circuit does not remove.
+- cathode_path reads -29.28 dB at ff_hot_rchigh (500 uA, -32.16 dB at
+  0 uA), at 2 GHz. There the photodiode's MIM and the dummy's follow the
+  high capacitor corner together. What grows with the photocurrent is most
+  likely the main sink's drain carrying 530 uA against its switched-off copy
+  at ref, which match only with the sink near off; this was not isolated in
+  a run. By hand, about 1.3 fF of imbalance between pd and ref at 2 GHz
+  makes -30 dB through the front end's transimpedance there.
+
+Every other row is met at every crossing. The headroom is smallest at
+ss_hot_rclow (52.4 mV, the post-amplifier tails; design note "OTA cascode-gate
+reference out of headroom at hot, low-resistance corners" gives the OTA fix
+that this run followed), the bandwidth at ff_hot_rchigh (1411 MHz, against
+1446 MHz at ss_hot) and the transimpedance at ss_cold_rclow (63.57 dBohm,
+because the low resistor corner shortens Rf). The noise is highest at
+ss_hot_rclow: 370.9 nA at 500 uA and 319.9 nA at 0 uA, and 365.3 nA at
+ff_hot_rclow at 500 uA. The larger bias current there raises the sinks' and
+the post-amplifier's share, and the main sink's noise grows with its
+current. That is under the specification's 400 nA, and over the 360 nA that
+we aimed at for ss_hot at 500 uA.
 
 The bias block delivers up to 1.57 times its tt current at ss_hot_rclow,
-since its beta multiplier is set by a poly resistor. With that current the
-OTA reaches 9.94 MHz at ss_cold_rclow and 9.74 MHz at ss_hot_rclow, inside
-its window of 5 to 10 MHz but close to the top, and its phase margin holds
-above 74 degrees at every crossing.
+since its beta multiplier is set by a poly resistor. The OTA block bench,
+with its own load estimates, reaches 8.7 MHz with the bias block's current
+at ss_cold_rclow and ss_hot_rclow, and 50 to 60 degrees of margin alone; in
+place, with the offset loop closed, its phase margin row reads 79.2 to
+82.4 degrees at the crossings.
 
 Mismatch
 --------
@@ -110,7 +134,9 @@ Variant     File             Devices without mismatch
 tia_pair    spice/tia.spice  XM1, the input device of the TIA and of
                              the dummy TIA
 ota_pair    spice/ota.spice  XM1 and XM2, the OTA's input pair
-ota_load    spice/ota.spice  XM3 and XM4, the OTA's mirror load
+ota_fold    spice/ota.spice  XMP1 and XMP2, the OTA's fold sources
+ota_mirror  spice/ota.spice  XMN3 and XMN4, the mirror at the bottom of
+                             the fold
 ==========  ===============  ========================================
 
 The copies and their reference run use ``--schematic``, so the terms stay
@@ -120,20 +146,22 @@ the copy, and its share is that term's variance over the reference's.
 
 .. include:: records/mismatch.rst
 
-The worst of 300 samples is 4.61 mV (ss_hot, 0 uA) against the
-specification's 10 mV, and sigma is 1.21 to 1.36 mV at the three corners.
-The mean of about -0.9 mV is the offset that the front end has without
-mismatch (the overload bench reads -0.89 mV at ss_hot and -1.09 mV at
-ff_cold before its step), so the worst samples lie on the negative side.
-Photocurrent moves the mean a little and leaves sigma unchanged.
+The figures here are from ``make mismatch`` on commit 3bb9224. The worst of
+300 samples is 4.79 mV (ss_hot, 500 uA) against the specification's 10 mV,
+and sigma is 1.33 to 1.41 mV at the three corners. The mean of about
++0.2 mV is the offset that the front end has without mismatch (the overload
+bench reads +0.13 mV at ss_hot and +0.11 mV at ff_cold before its step).
+Photocurrent moves the mean by less than 0.03 mV and leaves sigma unchanged.
 
 With the loop closed, the output offset is the OTA's own input offset, since
 the sink cancels everything ahead of the OTA. The leading terms agree. The
-OTA's mirror load carries 59 % of the variance at tt and its input pair 34 %,
-while the input devices of the TIA and the dummy TIA add 0.001 mV. The
-remaining 7 % lies in devices that no copy isolates (the OTA's second stage,
-tail and bias diode, and the bias block). The offset is therefore set by the
-OTA's matching, and a larger mirror load is the first way to lower it.
+mirror at the bottom of the fold carries 43 % of the variance at tt, the
+input pair 32 % and the fold sources 24 %, while the input devices of the
+TIA and the dummy TIA add less than 0.001 mV. The three OTA terms add up to
+99 %, so the devices that no copy isolates (the OTA's output stage, tail,
+cascodes and bias diodes, and the bias block) carry about 1 %. The offset is
+therefore set by the OTA's matching, and a larger mirror and larger fold
+sources are the first ways to lower it.
 
 Overload
 --------
@@ -152,11 +180,13 @@ names.
 
 .. include:: records/overload.rst
 
-At ff_cold the loop takes the whole 1 mA. The offset is back within 10 mV
-2.5 us after the rising edge and 3.7 us after the falling edge. At ss_hot it
-is not. The OTA drives the sink gate to 1.59 V of the 1.62 V supply, the sink
+The figures here are from ``make overload`` on commit 3bb9224. At ff_cold
+the loop takes the whole 1 mA. The offset is back within 10 mV 2.5 us after
+the rising edge and 3.7 us after the falling edge. At ss_hot it is not. The
+OTA's output stage drives the sink gate to its top (1.66 V at its peak,
+against the 1.62 V supply, as the edge couples into the gate), the sink
 carries less than the photocurrent, the TIA input falls to 0.35 V, and the
-output offset stays near 250 mV for the whole 45 us of light. The smaller
+output offset stays near 210 mV for the whole 45 us of light. The smaller
 steps place the end of the loop's range at ss_hot between 800 and 900 uA,
 which is 1.6 to 1.8 times the specification's top of 500 uA. A step of
 500 uA settles in 4.0 us there.

@@ -4,15 +4,20 @@ pamlinktia receiver front end
 pamlinktia turns the photocurrent of an on-die photodiode into a differential
 voltage for a 2.5 Gb/s PAM4 receiver (1.25 GBd) on SKY130. A cascoded
 common-source TIA with shunt feedback converts the current, and an identical
-dummy TIA with 150 fF on its input gives the pseudo-differential reference. A
-degenerated differential post-amplifier with shunt-peaked coil loads amplifies
-the difference. An offset-cancellation loop senses the outputs and sinks the
-average photocurrent at the TIA input, and a beta-multiplier reference with
-start-up biases every block. The cell to instantiate is rx_frontend, and a
-Verilog-A model of the same cell is given for system simulation (see
-`Behavioural model`_).
+dummy TIA with 150 fF on its input gives the pseudo-differential reference.
+The dummy's 150 fF returns to its own pin, pdr, which the integrator ties to
+the photodiode's cathode node. A degenerated differential post-amplifier with
+shunt-peaked coil loads amplifies the difference. An offset-cancellation loop
+senses the outputs and sinks the average photocurrent at the TIA input, with
+a folded-cascode OTA whose NMOS output stage keeps the sink's gate drive
+referenced to vss. A beta-multiplier reference with start-up biases every
+block. The cell to instantiate is rx_frontend, and a Verilog-A model of the
+same cell is given for system simulation (see `Behavioural model`_).
 
 ::
+
+    cathode node --+-- photodiode --> pd
+                   +-- pdr
 
                    coil x2                          coil x2
                      |                                 |
@@ -20,14 +25,15 @@ Verilog-A model of the same cell is given for system simulation (see
          |                       +-[ post-amp ]                |
          |   [ dummy TIA ]- tap_r+            +--- outn ----+  |
          |        |                                         |  |
-         |   150 fF, pedestal sink                      [ R_int, C_int ]
+         |   150 fF to pdr, pedestal sink               [ R_int, C_int ]
          |                                                  |
          +--- main sink <--- gate filter <--- [ OTA integrator ]
 
     bias: beta multiplier with start-up, current outputs to every block
 
 The core (TIA, dummy TIA, cascode replica and post-amplifier) is drawn by a
-Magic script from the PDK's device generators. The picture below is made by
+Magic script from the PDK's device generators, with the dummy's MIM returned
+to the pdr pin on its bottom edge. The picture below is made by
 doc/plot_layout.py (``make picture``). The offset loop and the bias block are
 not drawn yet, and the four peaking coils (two 5 nH coils on the
 post-amplifier loads, two 1 nH coils on the TIA loads) are SPICE subcircuits
@@ -46,12 +52,24 @@ vdd   supply     supply, 1.62 to 1.98 V                ideal source
 vss   ground     ground, and the core's only           ideal ground
                  substrate tap
 pd    input      photocurrent, flowing into pd         photodiode model, 150 fF from pd
-                                                       to the photodiode's other node,
-                                                       which the testbenches tie to vdd
+                                                       to the photodiode's cathode node,
+                                                       which the testbenches drive from
+                                                       a source at vdd
+pdr   input      return of the dummy TIA's 150 fF;     the photodiode's cathode node
+                 the integrator ties it to the
+                 photodiode's cathode node; no DC
+                 current
 outp  output     differential output, rises against    100 fF to ground
                  outn with more light
 outn  output     differential output                   100 fF to ground
 ====  =========  ====================================  ==================================
+
+pdr belongs next to the photodiode, on the same node as its cathode, so that
+ripple of that node reaches pd and the dummy's input alike (see `Supply
+rejection`_). A pdr on vss instead turns the cathode path from -30.8 dB at
+worst into +7.2 to +8.6 dB (the planted fault dummy_load_to_vss in run A).
+benches/instance.sp is a deck to copy for an instance; the README gives it
+with the library to include.
 
 The levels below are the operating point of the levels testbench and the
 200 uA pp sine of the THD testbench (100 MHz around 250 uA, last four
@@ -64,16 +82,16 @@ Corner   pd (V)  Output common mode  Differential swing at   Swing of outp alone
                  (V)                 200 uA pp (mV pp)       (mV pp)
 =======  ======  ==================  ======================  ======================
 tt       0.706   1.471               367                     197
-ss_hot   0.692   1.257               423                     234
-ss_cold  0.741   1.344               405                     219
-ff_cold  0.696   1.640               310                     165
+ss_hot   0.693   1.258               423                     234
+ss_cold  0.741   1.345               404                     218
+ff_cold  0.696   1.639               310                     165
 =======  ======  ==================  ======================  ======================
 
-With no mismatch, outp sits about 1 mV below outn. The peaking at ff_cold
-relies on about 166 fF on each output (the 100 fF load, the wiring and the
-offset loop's input resistors), so a next stage lighter than 100 fF must be
-checked against peaking at ff_cold (design note "Core alone peaked 2.2 dB at
-ff_cold").
+With no mismatch, outp sits 0.1 to 0.2 mV above outn. The peaking at ff_cold
+(0.87 dB) relies on about 166 fF on each output (the 100 fF load, the wiring
+and the offset loop's input resistors), so a next stage lighter than 100 fF
+must be checked against peaking at ff_cold (design note "Core alone peaked
+2.2 dB at ff_cold").
 
 Operating conditions
 --------------------
@@ -85,13 +103,18 @@ Supply (vdd)               1.62 to 1.98 V
 Temperature                0 to 100 C
 Average photocurrent       0 to 500 uA
 Signal in the testbenches  PAM4 at 1.25 GBd, 200 uA pp around 250 uA average
-Photodiode capacitance     150 fF
+Photodiode capacitance     150 fF in the rows; 100 to 350 fF, with 0 or
+                           100 ohm in series, in `Photodiode range`_
+Ripple on the cathode      at most 2.9 mV from 10 kHz to 2 GHz, for a
+node                       photodiode within 15 % of the dummy's 150 fF
+                           (`Supply rejection`_)
 Load on each output        100 fF
 =========================  ======================================================
 
 The rows are judged at four corners, except power, the 256-symbol eye and
 coil Q, which are judged at tt alone. The resistor and capacitor corners
-follow the transistors, and the offset row takes 30 mismatch samples at tt.
+follow the transistors, and the offset and supply-rejection mismatch rows
+take 30 mismatch samples at tt.
 
 =======  =======  ========  =====  =============
 Corner   Process  vdd (V)   T (C)  res and cap
@@ -104,108 +127,207 @@ ff_cold  ff       1.98      0      low
 
 The crossings of transistor and passive corners, a 300-sample mismatch run at
 three corners and an overload step are run outside CI and are described in
-"Corner runs outside CI". Above the specification's 500 uA the offset loop's
-range ends between 800 and 900 uA at ss_hot.
+"Corner runs outside CI", with the figures that they miss.
 
 Results
 -------
 
 Each figure is the worst over every corner and condition of its row, and
-"Where" names the corner. The source says what was simulated:
+"Where" names the corner. The rows hold at 0 and 500 uA of average
+photocurrent unless their condition fixes it. The source says what was
+simulated:
 
 - extracted: tia_core from its capacitance-only extraction, and the offset
   loop, the bias block and the coils from their SPICE netlists (they have no
-  layout), with the wire-load estimates between blocks,
+  layout), with the wire-load estimates between blocks and inside the blocks
+  that are not drawn,
 - schematic: the block's own SPICE netlist, with no layout,
 - model: the behavioural model, with its card made at that corner by the
   model testbench from the extracted netlists. The error rows compare the
   model with the whole front end on those same netlists, so they judge the
   model against the extracted transistors.
 
-=================================================  =================  ==========  ===============  =========  ===
-Row                                                Limit              Worst       Where            Source     Run
-=================================================  =================  ==========  ===============  =========  ===
-Transimpedance at 10 MHz (transimpedance)          at least 60 dBohm  63.9 dBohm  ff_cold, 0 uA    extracted  A
-Bandwidth, -3 dB (bandwidth)                       at least 750 MHz   1373 MHz    ss_hot, 500 uA   extracted  A
-In-band peaking (peaking)                          at most 2 dB       0 dB        every corner     extracted  A
-Input noise, 1 MHz to 1 GHz (noise)                at most 400 nA     283.6 nA    ss_hot           extracted  A
-THD, 200 uA pp at 100 MHz around 250 uA (thd)      at most -30 dBc    -46.9 dBc   ss_cold          extracted  A
-Output offset, worst of 30 samples (offset)        at most 10 mV      3.8 mV      tt, 0 uA         extracted  A
-Offset loop phase margin (loop_phase_margin)       at least 60 deg    81.7 deg    ss_cold, 500 uA  extracted  A
-Power at tt, no light (power)                      at most 19 mW      11.7 mW     tt               extracted  A
-PAM4 eye ratio, 256 symbols (function_tt)          at least 0.5       0.965       tt               extracted  A
-PAM4 eye ratio, 64 symbols (function)              at least 0.5       0.965       ff_cold          extracted  A
-TIA and dummy TIA phase margin (tia_phase_margin)  at least 45 deg    77.5 deg    ss_cold          extracted  A
-OTA phase margin, in place (ota_phase_margin)      at least 60 deg    91.1 deg    ff_cold, 500 uA  extracted  A
-Start-up (startup)                                 at most 50 us      6.9 us      ss_cold          extracted  A
-Coil Q at 1 GHz, each coil (coil_q)                at least 8         8.52        tt, coil_tia     schematic  A
-Model bandwidth error (model_bandwidth)            at most 10 %       1.3 %       tt               model      A
-Bandwidth, stretch (bandwidth_1ghz)                at least 1000 MHz  1373 MHz    ss_hot, 500 uA   extracted  A
-Level-mismatch ratio, stretch (rlm)                at least 0.95      0.970       ss_hot           model      A
-Smallest VDS - VDSAT, own row (headroom)           at least 50 mV     118.9 mV    ss_hot           extracted  A
-Rise past the 1 dB edge, own row (rise)            at most 1 dB       0 dB        every corner     extracted  A
-Model transimpedance error, own row (model_gain)   at most 0.5 dB     0.07 dB     ff_cold          model      A
-Model peaking error, own row (model_peaking)       at most 0.5 dB     0.10 dB     ff_cold          model      A
-Core bandwidth, core alone (core_bandwidth)        at least 750 MHz   1723 MHz    ss_hot           extracted  B
-=================================================  =================  ==========  ===============  =========  ===
+=========================================================  =================  ==========  ===============  =========  ===
+Row                                                        Limit              Worst       Where            Source     Run
+=========================================================  =================  ==========  ===============  =========  ===
+Transimpedance at 10 MHz (transimpedance)                  at least 60 dBohm  63.9 dBohm  ff_cold, 0 uA    extracted  A
+Bandwidth, -3 dB (bandwidth)                               at least 750 MHz   1446 MHz    ss_hot, 500 uA   extracted  A
+In-band peaking (peaking)                                  at most 2 dB       0.87 dB     ff_cold, 0 uA    extracted  A
+Input noise, 1 MHz to 1 GHz (noise)                        at most 400 nA     331.4 nA    ss_hot, 500 uA   extracted  A
+THD, 200 uA pp at 100 MHz around 250 uA (thd)              at most -30 dBc    -46.8 dBc   ss_cold          extracted  A
+Output offset, worst of 30 samples (offset)                at most 10 mV      4.7 mV      tt, 500 uA       extracted  A
+Offset loop phase margin (loop_phase_margin)               at least 60 deg    81.5 deg    ss_cold, 500 uA  extracted  A
+Power at tt, no light (power)                              at most 19 mW      11.6 mW     tt               extracted  A
+PAM4 eye ratio, 256 symbols (function_tt)                  at least 0.5       0.959       tt               extracted  A
+PAM4 eye ratio, 64 symbols (function)                      at least 0.5       0.947       ff_cold          extracted  A
+TIA and dummy TIA phase margin (tia_phase_margin)          at least 45 deg    77.5 deg    ss_cold          extracted  A
+OTA phase margin, in place (ota_phase_margin)              at least 60 deg    80.1 deg    ss_cold, 500 uA  extracted  A
+Start-up (startup)                                         at most 50 us      9.8 us      ss_cold          extracted  A
+Coil Q at 1 GHz, each coil (coil_q)                        at least 8         8.52        tt, coil_tia     schematic  A
+Model bandwidth error (model_bandwidth)                    at most 10 %       2.2 %       tt               model      A
+Bandwidth, stretch (bandwidth_1ghz)                        at least 1000 MHz  1446 MHz    ss_hot, 500 uA   extracted  A
+Level-mismatch ratio, stretch (rlm)                        at least 0.95      0.970       ss_hot           model      A
+Supply rejection, own row (supply_rejection)               at most -30 dB     -31.0 dB    ff_cold, 500 uA  extracted  A
+Supply rejection, 30 samples, own row                      at most -25 dB     -33.4 dB    tt, 0 uA         extracted  A
+(supply_rejection_mismatch)
+Cathode path, own row (cathode_path)                       at most -30 dB     -30.8 dB    ss_cold, 0 uA    extracted  A
+Smallest VDS - VDSAT, own row (headroom)                   at least 50 mV     119 mV      ss_hot           extracted  A
+Rise past the 1 dB edge, own row (rise)                    at most 1 dB       0 dB        every corner     extracted  A
+Model transimpedance error, own row (model_gain)           at most 0.5 dB     0.07 dB     ff_cold          model      A
+Model peaking error, own row (model_peaking)               at most 0.5 dB     0.26 dB     ff_cold          model      A
+Core bandwidth, core alone (core_bandwidth)                at least 750 MHz   1697 MHz    ss_hot           extracted  B
+=========================================================  =================  ==========  ===============  =========  ===
 
 Runs
 ~~~~
 
 A
-   ``signoff run signoff/tia.toml`` on commit 41039b8. Its last line was
+   ``signoff run signoff/tia.toml`` on commit 3bb9224. Its last line was
    ``SIGNOFF PASS tia: 4 passed; not applicable: logic, liberty, arcs,
-   reference, goals``. The lock, the rebuilt views, the 19 gating rows and
-   the three planted faults passed, and both stretch rows were met.
+   reference, goals``. The lock, the rebuilt views, the 22 rows and the four
+   planted faults (dummy_load_to_vss, small_postamp_coils, dead_startup and
+   swapped_integrator_inputs) passed, and both stretch rows were met.
 B
-   ``signoff run signoff/core.toml`` on commit 41039b8. Its last line was
+   ``signoff run signoff/core.toml`` on commit 3bb9224. Its last line was
    ``SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals``, with
-   DRC clean, LVS matched and a core area of 5972.9 um².
+   DRC clean, LVS matched (30 devices, 15 ports), 534 fF of extracted wiring,
+   a core area of 5972.9 um² and the planted fault unjoined_input_halves
+   caught by LVS.
 C
-   ``make datasheet-runs`` on commit 49ffe9b, which runs ``signoff sim`` on
+   ``make datasheet-runs`` on commit 3bb9224, which runs ``signoff sim`` on
    benches/records/datasheet.toml, two simulations at a time, with the same
    netlists as run A. It gives the same figures as run A for the
-   transimpedance, bandwidth, peaking, rise, noise (tt and ss_hot), THD, eye
-   (256 symbols), power and coil rows. Commit 49ffe9b differs from 41039b8 in
-   documents and tests alone.
+   transimpedance, bandwidth, peaking, rise, noise at 0 uA (tt and ss_hot),
+   THD, eye (256 symbols), power, coil, supply-rejection and cathode-path
+   rows.
 D
-   ``make model-records`` on commit 80ae7d5, the model's long records
-   (doc/model_records.rst). Its circuit and model are those of commit
-   41039b8, and its four model cards are the same files as run A's.
+   ``make model-records`` on commit 3bb9224, the model's long records
+   (doc/model_records.rst), with cards made by the same model testbench as
+   run A's.
+E
+   ``make pd-range`` on commit 3bb9224, the photodiode range
+   (`Photodiode range`_).
+F
+   Single ``signoff sim`` commands on commit 3bb9224, each named where its
+   figure is given.
 
 signoff's own table labels every row of the models configuration "met on the
 schematic", and its values.csv gives "schematic" as the netlist, although run
 A simulated tia_core from its extraction (its notes list only coil_tia, coil,
 dcoc and bias as simulated without a layout). The sources above follow the
 netlists that were simulated. The specification asks for THD on the
-schematic, where its worst is -47.1 dBc (a copy of commit 81776f2, whose
-circuit is that of 41039b8, with the core's wire-load estimates put back,
-``signoff sim signoff/tia.toml thd --schematic`` at the four corners).
+schematic. This datasheet gives it extracted: the schematic figure of the
+first version came from a copy with the core's wire-load estimates put back,
+which no committed command makes yet.
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted, from run C, except the noise at ss_cold and ff_cold, which comes
-from the noise row of run A. Transimpedance and bandwidth are given at 0 and
-500 uA average photocurrent.
+Extracted. Transimpedance, bandwidth and noise are given at 0 and 500 uA
+average photocurrent. Noise comes from run A's noise row, the rest from run
+C.
 
-=======  =================  ===============  =========  =====  ======  =====
-Corner   Transimpedance at  Bandwidth (MHz)  THD (dBc)  Noise  Supply  Power
-         10 MHz (dBohm)                                 (nA)   (mA)    (mW)
-=======  =================  ===============  =========  =====  ======  =====
-tt       65.38, 65.37       2110, 2098       -52.0      256.3  6.49    11.69
-ss_hot   66.66, 66.60       1380, 1373       -48.1      283.6  5.14    8.32
-ss_cold  66.31, 66.28       1584, 1579       -46.9      235.3  4.72    7.64
-ff_cold  63.91, 63.92       3047, 3044       -53.8      258.3  8.63    17.09
-=======  =================  ===============  =========  =====  ======  =====
+=======  =================  ===============  =========  ============  ======  =====
+Corner   Transimpedance at  Bandwidth (MHz)  THD (dBc)  Noise (nA)    Supply  Power
+         10 MHz (dBohm)                                               (mA)    (mW)
+=======  =================  ===============  =========  ============  ======  =====
+tt       65.38, 65.37       2650, 2635       -52.1      257.5, 307.3  6.46    11.63
+ss_hot   66.65, 66.59       1453, 1446       -48.1      285.8, 331.4  5.10    8.26
+ss_cold  66.30, 66.28       1695, 1689       -46.8      236.7, 282.6  4.69    7.59
+ff_cold  63.91, 63.93       3080, 3076       -53.9      259.2, 314.0  8.60    17.03
+=======  =================  ===============  =========  ============  ======  =====
 
-The power row holds at tt alone. At ff_cold the front end draws 17.1 mW, of
-the 19 mW that the specification allows at tt. Below 10 MHz the response
-lies above its 10 MHz value, by 0.3 dB at 1 MHz with no light and by up to
-0.9 dB at 500 uA (ss_cold). The peaking row starts at 10 MHz and does not
-judge it. The input noise density is 7.6 pA/√Hz at tt and 8.0 pA/√Hz at
-ss_hot near 100 MHz. It rises to about 18 pA/√Hz at 1 MHz, and to 9.0 and
-10.6 pA/√Hz at 1 GHz.
+The power row holds at tt alone. At ff_cold the front end draws 17.0 mW, of
+the 19 mW that the specification allows at tt. The noise rises with the
+photocurrent because the main sink carries it (45 to 55 nA more at 500 uA); the photocurrent's own shot noise is not included. At tt the
+response lies between -2.7 and -3.0 dB from 2.3 to 2.7 GHz, where the
+post-amplifier coil's resonance holds it up, so the tt bandwidth moves by
+several percent with small changes of the load. The input noise density at
+0 uA is 7.6 pA/√Hz at tt and 8.0 pA/√Hz at ss_hot near 100 MHz, rises to
+about 20 pA/√Hz at 1 MHz, and reaches 9.1 and 10.7 pA/√Hz at 1 GHz.
+
+Supply rejection
+----------------
+
+The front end is pseudo-differential: both TIAs see vdd alike through their
+loads, and the post-amplifier takes their difference. Two paths remain, each
+with its own row:
+
+- the block's own path (psrr testbench, row supply_rejection): 1 V AC on vdd
+  alone, the photodiode's cathode and pdr on their own quiet node, the
+  differential output per volt of vdd from 10 kHz to 2 GHz. The main sink's
+  gate drive comes from an NMOS output stage and a gate filter that return to
+  vss, so the offset loop does not turn vdd into current at pd; what is left
+  is the difference of the two inputs' capacitance at the top of the band.
+- the cathode path (cathode testbench, row cathode_path): the cathode node
+  and pdr driven together with 1 V AC, vdd quiet. The photodiode is modelled
+  by a MIM of 150 fF at tt, so that it follows the kit's capacitor corner as
+  the dummy's MIM does.
+
+.. figure:: plots/supply.png
+   :alt: Supply rejection and cathode path against frequency
+
+   Differential output per volt of ripple against frequency at the four
+   corners, at 0 uA (solid) and 500 uA (dashed): vdd alone (top, psrr
+   testbench) and the cathode node with pdr (bottom, cathode testbench), with
+   the rows' limit of -30 dB. Extracted, run C. Generated by
+   doc/plot_datasheet.py.
+
+=======  ================================  ============================
+Corner   vdd path, worst (dB),             Cathode path, worst (dB),
+         0 and 500 uA                      0 and 500 uA
+=======  ================================  ============================
+tt       -39.8 (2 GHz), -39.0 (5.3 MHz)    -34.3 (2 GHz), -34.9 (2 GHz)
+ss_hot   -35.8 (1.1 GHz), -35.1 (3.6 MHz)  -31.9 (2 GHz), -31.9 (2 GHz)
+ss_cold  -36.5 (1.3 GHz), -37.4 (4.0 MHz)  -30.8 (2 GHz), -32.4 (2 GHz)
+ff_cold  -31.2 (2 GHz), -31.0 (2 GHz)      -41.4 (2 GHz), -35.3 (2 GHz)
+=======  ================================  ============================
+
+These figures are from run C, and they are run A's. With 30 mismatch
+samples at tt the vdd path reads -33.4 dB at worst (row
+supply_rejection_mismatch, run A). Seen from the sink, the main sink's gate
+lies 46.2 to 50.7 dB below vdd from 10 kHz to 300 MHz at 30 and 530 uA of
+sink current at the four corners (block testbench blk_dcoc_supply, run F:
+``signoff sim signoff/tia.toml blk_dcoc_supply --corner
+tt,ss_hot,ss_cold,ff_cold --at isink=30u,530u``). At ff_cold the kit's MIM is
+low (the dummy's 150 fF becomes about 131 fF) against the testbench's ideal
+150 fF photodiode, and the vdd path is worst there.
+
+A real photodiode does not follow the kit's capacitor corner. The
+cathode_ripple testbench sets an ideal photodiode 15 % above and then 15 %
+below the dummy-sized MIM at each corner and prints the ripple on the cathode
+node, at the worst frequency from 10 kHz to 2 GHz, that moves the output by
+1 % of a PAM4 level step (a third of the 200 uA pp signal). That is the
+cathode node's allowed ripple (run F: ``signoff sim signoff/tia.toml
+cathode_ripple --corner tt,ss_hot,ss_cold,ff_cold --at iavg=0,500u``):
+
+=======  ========  ===========================  ===========================
+Corner   MIM (fF)  Allowed ripple, 0 uA (mV)    Allowed ripple, 500 uA (mV)
+=======  ========  ===========================  ===========================
+tt       149.7     3.53                         3.45
+ss_hot   170.5     4.68                         4.70
+ss_cold  170.5     4.00                         4.15
+ff_cold  130.3     2.98                         2.91
+=======  ========  ===========================  ===========================
+
+Each figure is the smaller of the two orders. The integrator keeps the
+cathode node within 2.9 mV from 10 kHz to 2 GHz, or keeps the photodiode
+closer to 150 fF.
+
+Photodiode range
+----------------
+
+The rows are judged with a 150 fF photodiode. ``make pd-range`` (run E) runs
+the ac and noise testbenches' figures for a photodiode of 100 to 350 fF,
+with 0 and 100 ohm in series, at tt and ss_hot with no photocurrent:
+
+.. include:: records/pd_range.rst
+
+With 350 fF behind 100 ohm the front end keeps 1012 MHz and 324.5 nA at
+ss_hot, and no case peaks. The series resistance costs more bandwidth than
+the capacitance alone at tt, where the response near -3 dB is flat (2650 MHz
+with 150 fF, 2150 MHz behind 100 ohm). The dummy's 150 fF stays as it is, so a photodiode far from 150 fF also
+unbalances the cathode path (`Supply rejection`_).
 
 Area
 ----
@@ -221,6 +343,10 @@ Offset loop and bias block          not drawn           none
 
 The four coils take 0.476 mm², so they set the front end's area. The offset
 loop and the bias block have no layout yet, so the total area is not known.
+Summed from their netlists, their MIM plates take 9,604 um² (dcoc 6,948,
+ota 2,656) and their resistor bodies 1,685 um², before spacing and wiring.
+Every capacitor there is a MIM unit of at most 30 by 30 um and every
+resistor a width that the kit's generators draw (tests/test_drawable_sizes.py).
 
 Peaking coils
 -------------
@@ -271,9 +397,9 @@ by hand.
    Differential transimpedance, (outp - outn) over the photocurrent, at the
    four corners: the extracted front end at 0 uA (solid) and 500 uA (dashed)
    average photocurrent (ac testbench, run C), and the behavioural model at
-   0 uA (dotted, the model testbench's own AC run, run A). The model's bump
-   near 3 GHz at ff_cold is its 0.10 dB of peaking. Generated by
-   doc/plot_datasheet.py.
+   0 uA (dotted, the model testbench's own AC run, run A). Near 2.5 GHz at
+   ff_cold the model peaks 1.17 dB against the transistors' 0.92 dB.
+   Generated by doc/plot_datasheet.py.
 
 .. figure:: plots/noise.png
    :alt: Input-referred noise density
@@ -326,8 +452,8 @@ Behavioural model
 -----------------
 
 model/rx_frontend.va models the whole front end as one Verilog-A module,
-rx_frontend, with the pins of the transistor cell (vdd, vss, pd, outp and
-outn). ``make build`` compiles it with OpenVAF into
+rx_frontend, with the pins of the transistor cell but pdr (vdd, vss, pd, outp
+and outn). ``make build`` compiles it with OpenVAF into
 build/model/rx_frontend.osdi. It is continuous-time and written with internal
 nodes and ddt alone, so it runs in .op, .ac, .noise and transient analyses.
 Each corner has its own card, model.inc, which sets ``.param vdd`` and a
@@ -407,77 +533,80 @@ The model testbench prints the model's figures beside those of the whole
 front end on the extracted netlists, run in the same testbench with no
 photocurrent. Every figure below is from run A. The transistors' bandwidth
 and transimpedance come from the testbench's own AC run of the front end,
-which agrees with the ac row to 0.1 %.
+which agrees with the ac row to 0.6 % (tt) and 0.1 % elsewhere.
 
 =======  ===========  ===========  =========  =============  =============  ==========  ===========
 Corner   Bandwidth,   Bandwidth,   Error (%)  Zt at 10 MHz,  Zt at 10 MHz,  Peaking,    Peaking,
          model (MHz)  transistors             model (dBohm)  transistors    model (dB)  transistors
                       (MHz)                                  (dBohm)                    (dB)
 =======  ===========  ===========  =========  =============  =============  ==========  ===========
-tt       2082         2110         1.32       65.42          65.38          0           0
-ss_hot   1376         1379         0.16       66.68          66.66          0           0
-ss_cold  1575         1584         0.59       66.32          66.31          0           0
-ff_cold  3064         3045         0.60       63.98          63.90          0.10        0
+tt       2726         2666         2.23       65.44          65.38          0           0
+ss_hot   1454         1452         0.15       66.67          66.65          0           0
+ss_cold  1689         1695         0.35       66.31          66.30          0           0
+ff_cold  3097         3080         0.55       63.98          63.91          1.17        0.92
 =======  ===========  ===========  =========  =============  =============  ==========  ===========
 
 =======  ==========  =========  ==========  =======  ===========  ==========  ==========
 Corner   Noise,      Noise row  THD, model  THD row  RLM, model,  Eye ratio,  Step
-         model (nA)  (nA)       (dBc)       (dBc)    256 symbols  model, 256  settling,
-                                                                  symbols     model (us)
+         model (nA)  at 0 uA    (dBc)       (dBc)    256 symbols  model, 256  settling,
+                     (nA)                                         symbols     model (us)
 =======  ==========  =========  ==========  =======  ===========  ==========  ==========
-tt       255.4       256.3      -50.5       -52.0    0.985        0.979       7.6
-ss_hot   281.3       283.6      -45.9       -48.1    0.970        0.978       10.9
-ss_cold  234.3       235.3      -44.8       -46.9    0.971        0.977       10.8
-ff_cold  257.8       258.3      -55.5       -53.8    0.994        0.965       5.3
+tt       256.4       257.5      -50.5       -52.1    0.986        0.966       7.6
+ss_hot   283.6       285.8      -45.9       -48.1    0.970        0.974       10.9
+ss_cold  235.7       236.7      -44.8       -46.8    0.970        0.975       10.8
+ff_cold  258.2       259.2      -55.6       -53.9    0.995        0.948       5.3
 =======  ==========  =========  ==========  =======  ===========  ==========  ==========
 
 The noise, THD, RLM and eye figures of the model come from its own runs at
 the rows' conditions: .noise from 1 MHz to 1 GHz with no light, 200 uA pp at
 100 MHz around 250 uA for THD, and the 256-symbol de Bruijn pattern of the
-function_tt row for the eye (the transistors give 0.965 there at tt, and RLM
-0.979 in run C). The step is 0 to 500 uA of photocurrent, and the settling
+function_tt row for the eye (the transistors give 0.959 there at tt, and RLM
+0.980 in run C). The step is 0 to 500 uA of photocurrent, and the settling
 time runs until the differential output stays within 10 mV of its level
 before the step.
 
-The model is within 1.4 % of the transistors' bandwidth and 0.1 dB of their
-transimpedance at every corner, and within 2.3 nA of their noise. It is
-pessimistic about distortion by 1.5 to 2.3 dB at tt, ss_hot and ss_cold and
-optimistic by 1.6 dB at ff_cold. Its long records (run D) add a PRBS13Q eye
-and a linearity sweep at each corner, described in "Long records on the
-behavioural model". Over PRBS13Q the model's eye ratio is 0.902 (ff_cold) to
-0.940 (ss_hot), and its RLM 0.967 at worst (ss_hot).
+The model is within 2.3 % of the transistors' bandwidth and 0.07 dB of their
+transimpedance at every corner, and within 2.2 nA of their noise with no
+light. It is pessimistic about distortion by 1.5 to 2.2 dB at tt, ss_hot and
+ss_cold and optimistic by 1.7 dB at ff_cold. At tt the transistors' response
+lies within 0.3 dB of -3 dB from 2.3 to 2.7 GHz, so the bandwidth error
+there is large for a small error in gain. The model's block runs carry the
+same wire-load estimates as rx_open (design note "Model bandwidth missed by
+12.6 % at tt after the coil-node wire loads"). Its long records (run D) add
+a PRBS13Q eye and a linearity sweep at each corner, described in "Long
+records on the behavioural model".
 
 The planted fault small_postamp_coils puts the TIA's 1 nH coil on the
 post-amplifier loads at the top level, a slip that the block runs do not see.
-In run A's faults check it moved the bandwidth error to 19.5 % at tt, 7.0 %
-at ss_hot, 9.3 % at ss_cold and 37.2 % at ff_cold, and the model_bandwidth
+In run A's faults check it moved the bandwidth error to 49.3 % at tt, 7.6 %
+at ss_hot, 10.6 % at ss_cold and 33.8 % at ff_cold, and the model_bandwidth
 row failed.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
+- The model has the transistor cell's pins but pdr. Its dummy input has no
+  return pin, and it has no supply path, so it shows neither the supply
+  rejection nor the cathode path of `Supply rejection`_.
 - The offset loop is linearised at zero light. The transistors' loop crosses
-  near 90 kHz at zero light and near 250 kHz at 500 uA, where the model keeps
-  its zero-light figures. These crossings are read from the loop testbench's
-  loop gain at tt (``signoff sim signoff/tia.toml loop --corner tt`` on commit
-  7039a5f).
+  near 89 kHz at zero light and near 251 kHz at 500 uA, where the model keeps
+  its zero-light figures. These crossings were read from the raw files of
+  ``signoff sim signoff/tia.toml loop --corner tt`` on commit 3bb9224, with
+  the loop gain of pamtia.measure.tian_loop_gain.
 - The model's sink has no range limit, while the transistors' offset loop
   runs out between 800 and 900 uA of average photocurrent at ss_hot (the
   overload records of "Corner runs outside CI").
 - The en·ω·C noise term is computed on c_total, which holds the 150 fF
   photodiode of the characterisation. With another photodiode the term does
   not scale (3 % low with 300 fF, design review, fifth reading), so the
-  model's noise holds for 150 fF.
-- At ff_cold the model peaks 0.10 dB, where the transistors give 0 dB. The
-  fitted TIA runs a few percent high near the post-amplifier coil's
-  resonance at 3 GHz (design note "Model passed with faults that its bench
-  did not see").
-- Its distortion hardly depends on the average photocurrent (at most 0.18 dB
-  between 125 and 500 uA in run D), because the offset loop takes the average
-  out at the input.
+  model's noise holds for 150 fF. The sinks' noise is taken with no light,
+  while the transistors' noise rises by 45 to 55 nA at 500 uA.
+- At ff_cold the model peaks 1.17 dB, where the transistors give 0.92 dB.
+- Its distortion hardly depends on the average photocurrent, because the
+  offset loop takes the average out at the input (run D).
 - The supply current is fixed, and vdd in the card only sets the deck's
-  supply. The model has no supply rejection and no dependence on supply or
-  temperature within a card.
+  supply. The model has no dependence on supply or temperature within a
+  card.
 - Mismatch is not modelled. v_os is the loop's residual offset without
   mismatch.
 - The model was compared with the transistors in AC at zero photocurrent only.
@@ -495,7 +624,7 @@ What was not checked
   RLM = min(3·ES1, 3·ES2, 2 - 3·ES1, 2 - 3·ES2), with ES1 = (V1 - Vmid) /
   (V0 - Vmid), ES2 = (V2 - Vmid) / (V3 - Vmid) and Vmid = (V0 + V3) / 2, from
   the mean of each level at the sampling offset. The rlm row judges it on the
-  model. The transistors' eye testbench prints it too (0.979 at tt, run C).
+  model. The transistors' eye testbench prints it too (0.980 at tt, run C).
 - The long PRBS13Q eye and the linearity sweep were run on the model only.
   On transistors THD was simulated at one amplitude (200 uA pp), and there is
   no transistor sweep of amplitude or gain compression.
@@ -509,21 +638,30 @@ What was not checked
   the shield's own strips are modelled, not drawn.
 - The offset loop and the bias block have no layout, so they are simulated
   from their netlists with wire-load estimates, and their area is not known.
+- The extraction holds capacitance only: no wire resistance, so no drop on
+  the ground or supply lines is simulated.
 - signoff's own table marks every row "schematic" (see `Runs`_). The
   sources here were set from the netlists that signoff reports it simulated.
+- THD on the schematic, which the specification names, has no committed run
+  on this circuit; THD is given extracted.
 - The PAM4 eyes are noiseless and carry no jitter, on transistors and on the
   model. The 256-symbol eye on transistors runs at tt alone, the 64-symbol
   eye at every corner.
-- Noise was computed with no photocurrent only, from .noise. The
-  photocurrent's own shot noise is not included.
+- Noise was computed from .noise at 0 and 500 uA of average photocurrent.
+  The photocurrent's own shot noise is not included.
 - The response below 1 MHz, and with it the low-frequency corner of the
-  offset loop, was not simulated. The ac testbench starts at 1 MHz.
-- Supply rejection was not simulated.
-- Mismatch was run with 30 samples at tt in CI, and with 300 samples at tt,
-  ss_hot and ff_cold outside it (worst 4.61 mV). ss_cold has no mismatch
-  run.
+  offset loop, was not simulated in the ac testbench, which starts at 1 MHz.
+  The supply-rejection testbenches start at 10 kHz.
+- Supply rejection and the cathode path were simulated with AC analyses
+  only: no large ripple in transient, and no ripple on vss.
+- Mismatch was run with 30 samples at tt in CI, for the offset and the
+  supply rejection, and with 300 samples at tt, ss_hot and ff_cold outside
+  it for the offset (worst 4.79 mV, "Corner runs outside CI"). ss_cold has
+  no mismatch run.
 - The supply extremes are reached only as the locked corners pair them with
   process (ss at 1.62 V, ff at 1.98 V) and at the crossings (ff at 1.62 V).
   ss at 1.98 V was not run.
 - The error budget (``make budget``) is set beside the benches at tt and
-  ss_hot only, from the record of ``make budget-record`` on commit a8bdf08.
+  ss_hot only, from the record of ``make budget-record`` on commit a8bdf08,
+  before the second version's integrator and wire loads.
+- Antenna rules, ESD and the sf and fs corners were not run.

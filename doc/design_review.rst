@@ -4,8 +4,8 @@ Design review of the front-end plan
 The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. Each finding below names the case that
 failed, the fix that went into the design, and the run or test that covers it.
-The second table holds the cases of a later reading of the plan. Figures in the
-"Covered by" column come from ``signoff run signoff/tia.toml`` on commit
+The later tables hold the cases of later readings, each with the runs that
+cover it. In the first two tables the figures in the "Covered by" column come from ``signoff run signoff/tia.toml`` on commit
 aa077da, on the schematic, unless a block bench run by hand is named.
 
 First reading
@@ -360,3 +360,169 @@ the design note "Model passed with faults that its bench did not see".
      - Both rewritten from the model bench's runs.
      - this change.
 
+
+Sixth reading: the first version as built
+-----------------------------------------
+
+The review of the first version as built ("Design review of the front-end
+plan", section "Review of the first version as built") measured the signed-off
+first version, core extracted, on commit e487717, with copies of the ac bench
+that drive vdd or the photodiode's cathode with 1 V AC. The failing cases
+quote its numbers. Findings 17 to 20 (the core's ground current, coil pins
+through single vias, feedback closed outside the core, unequal wiring at in
+and ref) are taken up when the whole block is drawn, and findings 21 to 25
+(the model off its fitting point and the README's schematic column) with the
+model's second version. The readings below hold the rest. Figures marked
+run A come from ``signoff run signoff/tia.toml`` on commit 3bb9224 (SIGNOFF
+PASS), and those marked run B from ``signoff run signoff/core.toml`` on the
+same commit (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The OTA's output stage was a PMOS common-source stage with its Miller
+       capacitor, so above its dominant pole its output followed vdd
+       (0.48 V/V at 3 MHz at ss_hot), and the gate filter passed it to the
+       main sink with nothing to match it at ref: -4.5 dB from vdd to the
+       differential output at 3 MHz at ss_hot and 500 uA.
+     - serious
+     - A folded-cascode OTA (NMOS pair, PMOS fold sources and cascodes, NMOS
+       mirror) with an NMOS output driver and a PMOS load whose gate is
+       filtered to vdd; the gate filter returns to vss (design note "The
+       integrator's output followed vdd onto the main sink's gate").
+     - Own row supply_rejection, 10 kHz to 2 GHz at every corner, 0 and
+       500 uA: -31.0 dB at worst (ff_cold, 500 uA), -35.1 to -39.8 dB at
+       the other corners (run A). Block bench blk_dcoc_supply: the main
+       sink's gate 46.2 to 50.7 dB below vdd from 10 kHz to 300 MHz at 30
+       and 530 uA of sink current at the four corners (``signoff sim
+       signoff/tia.toml blk_dcoc_supply --corner tt,ss_hot,ss_cold,ff_cold
+       --at isink=30u,530u`` on commit 3bb9224). ota_phase_margin 80.1 and
+       loop_phase_margin 81.5 degrees at worst, start-up 9.8 us, offset
+       4.7 mV (run A).
+   * - 16
+     - The dummy's 150 fF returned to vss while the photodiode returns to
+       its cathode, so ripple on the cathode entered pd through 150 fF
+       alone: +8.7 dB at 2 GHz at ff_cold with the cathode on vdd.
+     - serious
+     - Port pdr on tia_core, rx_open and rx_frontend, the dummy's MIM
+       returned to it and drawn to a labelled pin; the pin table says that
+       the integrator ties pdr to the cathode node; every bench does so.
+       pd and ref were then loaded alike: switched-off copies of each sink
+       on the other input, equal wire estimates, and in and ref tapped and
+       routed alike in the core (design notes "Supply rejection fell to
+       -23 dB at 2 GHz with unlike input loads" and "Cathode path: in and
+       ref loaded unlike in the drawn core").
+     - Own row cathode_path (photodiode as a MIM that follows the capacitor
+       corner), -30.8 dB at worst (ss_cold, 0 uA, run A). Planted fault
+       dummy_load_to_vss, the MIM returned to vss in the layout script,
+       reads +7.2 to +8.6 dB and fails the row (run A's faults check). LVS
+       with the pdr pin, 15 ports (run B). The cathode_ripple bench: a
+       photodiode 15 % above or below the MIM moves a PAM4 level by 1 %
+       with 2.9 mV of cathode ripple at worst (ff_cold, 500 uA; ``signoff
+       sim signoff/tia.toml cathode_ripple --corner
+       tt,ss_hot,ss_cold,ff_cold --at iavg=0,500u`` on commit 3bb9224).
+   * - 26
+     - dcoc, ota and bias had no wire loads inside, nor the coil nodes lm,
+       lr, lp and ln.
+     - moderate
+     - Estimates with their reasons beside them in spice/dcoc.spice,
+       spice/ota.spice and spice/bias.spice, and 20 fF on each coil node in
+       rx_open (about 150 um of 4 um met4 and met5 to each coil). The model
+       bench's block decks carry the same loads at ref and on the coil
+       nodes (design note "Model bandwidth missed by 12.6 % at tt after the
+       coil-node wire loads").
+     - Every row of run A simulates them. The model_bandwidth row, 2.2 % at
+       worst (tt, run A).
+   * - 27
+     - The noise row held at zero light only; at ss_hot and 500 uA the
+       noise was 327.8 against 283.6 nA.
+     - moderate
+     - The locked noise row holds at 0 and 500 uA.
+     - noise row, 331.4 nA at worst (ss_hot, 500 uA, run A), against the
+       aim of 360 nA. At the crossings the noise at 500 uA reaches
+       370.9 nA (ss_hot_rclow), under the 400 nA limit and over that aim
+       (``make crossings`` on commit 3bb9224, doc/corner_runs.rst).
+   * - 28
+     - No way in for an integrator: no quick start, the kit's library that
+       works not named, no instance example.
+     - moderate
+     - The README's quick start, pin table and instance deck
+       (benches/instance.sp), which names libs.tech/combined. Committed
+       model cards with their generator are taken up with the model's
+       second version.
+     - tests/test_instance_deck.py runs the deck alone in a copy, as a user
+       runs it, and checks its common mode and transimpedance.
+
+Seventh reading: the second-version plan
+----------------------------------------
+
+The review of the plan for supply rejection (same document, section "Review
+of the second-version plan") came before it was built, and its findings
+shaped the fixes of the sixth reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Sinks at pd and ref driven in opposite directions lose the loop's
+       range at ss_hot near 200 uA, or cost about 70 nA of noise with a
+       265 uA pedestal on each.
+     - serious
+     - One driven sink at pd, the fixed, filtered 30 uA pedestal at ref.
+     - loop_phase_margin row, 81.5 degrees at worst (run A). The overload
+       record keeps the loop's range at ss_hot between 800 and 900 uA
+       (``make overload`` on commit 3bb9224, doc/corner_runs.rst).
+   * - 30
+     - A common drive of both sinks cancels gate ripple only as far as the
+       sinks' transconductances match: 2.9 dB at 500 uA, against the 25 dB
+       needed.
+     - serious
+     - The ripple is stopped at its source: a vss-referenced output driver,
+       and the main sink's gate within -40 dB of vdd from 10 kHz to
+       300 MHz.
+     - blk_dcoc_supply, 46.2 to 50.7 dB down at 30 and 530 uA at the four
+       corners (commit 3bb9224, as in reading 15).
+   * - 31
+     - The kit's MIM is 171 fF (high) or 131 fF (low) against an ideal
+       150 fF photodiode, so a cathode path of -30 dB cannot be met at the
+       capacitor corners.
+     - serious
+     - A split: the supply_rejection row with the cathode on a quiet node;
+       the cathode_path row with the photodiode as a MIM of 150 fF at tt,
+       so both follow the capacitor corner; and a figure with a fixed
+       photodiode 15 % above and below the MIM, stated as the cathode
+       node's allowed ripple.
+     - supply_rejection and cathode_path rows (run A); the cathode_ripple
+       figure, 2.9 to 4.7 mV over the corners (commit 3bb9224, as in
+       reading 16), in the datasheet.
+   * - 32
+     - Two driven sinks break the locked loop phase-margin bench, whose
+       probe at (sink, pd) would read T_main/(1 + T_ref).
+     - serious
+     - Moot with one driven sink; the bench is unchanged.
+     - loop_phase_margin row (run A).
+   * - 33
+     - The offset loop's area was undercounted, and its capacitors and
+       resistors were not at sizes that the generators draw.
+     - moderate
+     - Every capacitor of dcoc, ota and bias in MIM units of at most 30 by
+       30 um, every resistor at a generator width, R_int as four 0.69 um
+       stripes of 147.5 um a side, no res_xhigh_po. Summed from the
+       netlists, the MIM plates take 9,604 um² (dcoc 6,948, ota 2,656) and
+       the resistor bodies 1,685 um², before spacing and wiring; the drawn
+       area is known once the blocks are drawn.
+     - tests/test_drawable_sizes.py reads the three netlists, with a case
+       of undrawable devices in tests/cases.

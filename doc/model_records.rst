@@ -5,8 +5,8 @@ The Verilog-A model (model/rx_frontend.va) is cheap enough to run patterns and
 sweeps that would take too long on transistors. ``make model-records`` makes
 the model card at each locked corner with the model bench, runs a long PAM4
 eye and a linearity sweep on every card, and writes the tables below into
-doc/records/. CI does not run it. Its commands took 371 s together on 8 cores
-(their wall times are listed in the tables), 249 s of it the four long eyes.
+doc/records/. CI does not run it. Its commands took 219 s together on 8 cores
+(their wall times are listed in the tables), 143 s of it the four long eyes.
 
 The target runs these steps in turn:
 
@@ -32,10 +32,9 @@ files list the commands with their exit status and wall time. A point that
 fails is kept in the tables as failed, with its reason, and a missing log or
 result file stops the table script with an error.
 
-The figures here come from ``make model-records`` on commit 80ae7d5, whose
-circuit and model are those of commit 41039b8, so its cards are the same as
-those of ``signoff run signoff/tia.toml`` on 41039b8 in the datasheet. Nothing
-failed.
+The figures here come from ``make model-records`` on commit 3bb9224, the
+commit of ``signoff run signoff/tia.toml`` in the datasheet (run A), whose
+model bench makes the same cards. Nothing failed.
 
 Long eye
 --------
@@ -61,11 +60,12 @@ interpolated on a scan of 1/256 UI.
 .. include:: records/model_eye.rst
 
 The long pattern closes the eyes further than the model bench's de Bruijn
-pattern does, to an eye ratio of 0.933 at tt against 0.979, and RLM comes out
+pattern does, to an eye ratio of 0.914 at tt against 0.966, and RLM comes out
 up to 0.004 lower than the bench's figure. The eyes are narrowest at ss_hot
-(0.814 UI), where the bandwidth is lowest, and lowest relative to the swing at
-ff_cold (ratio 0.902 against 0.965 on the bench's pattern). The three eyes of
-a corner differ by less than 0.002 UI in width.
+(0.823 UI), where the bandwidth is lowest, and lowest relative to the swing at
+ff_cold (ratio 0.880 against 0.948 on the bench's pattern), where the model
+peaks 1.17 dB. The three eyes of a corner differ by less than 0.002 UI in
+width.
 
 The raw record stays in build/records/model_eye/CORNER/model_eye_long.raw
 (vectors time, v(outp) and v(outn)) for the datasheet's plot of the long eye.
@@ -92,14 +92,14 @@ no figure.
 .. include:: records/model_linearity.rst
 
 The model's distortion hardly depends on the average photocurrent. Between
-125 and 500 uA its THD moves by at most 0.18 dB and its compression by less
-than 0.001 dB, because the model's offset loop takes the average out at the
+125 and 500 uA its THD moves by at most 0.1 dB and its compression by less
+than 0.01 dB, because the model's offset loop takes the average out at the
 input, so both compressions see the signal alone. Any dependence of the real
 front end on the average current is therefore missing from the model. At the
-THD row's own point the model gives 1.5 dB (tt), 2.3 dB (ss_hot) and 2.0 dB
-(ss_cold) more distortion than the transistors, and 1.6 dB less at ff_cold, so
+THD row's own point the model gives 1.5 dB (tt), 2.1 dB (ss_hot) and 2.0 dB
+(ss_cold) more distortion than the transistors, and 1.7 dB less at ff_cold, so
 the model is pessimistic about distortion at three corners and optimistic at
-ff_cold. Its THD rises by 7 to 8 dB for a doubling of small amplitudes, where
-the even-order terms lead, and by 10 to 11 dB from 200 uA pp up, where the
-third order takes over. At 1 mA pp around 500 uA the gain has fallen by
-0.87 dB at ff_cold, 1.41 dB at tt, 1.89 dB at ss_hot and 2.62 dB at ss_cold.
+ff_cold. Its THD rises by 6.6 to 8.1 dB from 50 to 100 uA pp, where the
+even-order terms lead, and by 10.0 to 11.2 dB from 500 to 1000 uA pp around
+500 uA, where the third order takes over. At 1 mA pp around 500 uA the gain has fallen by
+0.86 dB at ff_cold, 1.42 dB at tt, 1.90 dB at ss_hot and 2.63 dB at ss_cold.
