@@ -110,8 +110,9 @@ make          # build the coils, patterns, model and core GDS, then sign off bot
 make test     # pytest, the same build and sign-off, and the pending list
 ```
 
-On commit 5e0d0a5, on 8 cores, `make` took 0 s and `make test` 0 s in
-clean clones.
+On commit c8e8e87, on 8 cores, each in its own clean clone with an empty
+HOME, `make` took 3 min 18 s and `make test` 3 min 56 s (pytest, 294 tests,
+took 26 s of it). Both end in SIGNOFF PASS for core and tia.
 
 ## Pins
 
