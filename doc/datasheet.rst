@@ -202,7 +202,7 @@ C
    rows.
 D
    ``make model-records`` on commit 3bb9224, the model's long records
-   (doc/model_records.rst), with cards made by the same model testbench as
+   ("Long records on the behavioural model"), with cards made by the same model testbench as
    run A's.
 E
    ``make pd-range`` on commit 3bb9224, the photodiode range
@@ -216,9 +216,11 @@ schematic", and its values.csv gives "schematic" as the netlist, although run
 A simulated tia_core from its extraction (its notes list only coil_tia, coil,
 dcoc and bias as simulated without a layout). The sources above follow the
 netlists that were simulated. The specification asks for THD on the
-schematic. This datasheet gives it extracted: the schematic figure of the
-first version came from a copy with the core's wire-load estimates put back,
-which no committed command makes yet.
+schematic. This datasheet gives it extracted, and gives the schematic run in
+`What was not checked`_: tia_core's netlist lost its wire-load estimates
+when the core was drawn, so a schematic run lacks them, and the first
+version's schematic figure came from a copy with them put back, which no
+committed command makes yet.
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -239,10 +241,12 @@ ff_cold  63.91, 63.93       3080, 3076       -53.9      259.2, 314.0  8.60    17
 
 The power row holds at tt alone. At ff_cold the front end draws 17.0 mW, of
 the 19 mW that the specification allows at tt. The noise rises with the
-photocurrent because the main sink carries it (45 to 55 nA more at 500 uA); the photocurrent's own shot noise is not included. At tt the
-response lies between -2.7 and -3.0 dB from 2.3 to 2.7 GHz, where the
-post-amplifier coil's resonance holds it up, so the tt bandwidth moves by
-several percent with small changes of the load. The input noise density at
+photocurrent because the main sink carries it (45 to 55 nA more at 500 uA);
+the photocurrent's own shot noise is not included. At tt the response lies
+between -2.7 and -3.0 dB from 2.2 to 2.7 GHz, where the post-amplifier
+coil's resonance holds it up (the model testbench's AC run of the
+transistors, run A), so the tt bandwidth moves by several percent with small
+changes of the load. The input noise density at
 0 uA is 7.6 pA/√Hz at tt and 8.0 pA/√Hz at ss_hot near 100 MHz, rises to
 about 20 pA/√Hz at 1 MHz, and reaches 9.1 and 10.7 pA/√Hz at 1 GHz.
 
@@ -642,8 +646,11 @@ What was not checked
   the ground or supply lines is simulated.
 - signoff's own table marks every row "schematic" (see `Runs`_). The
   sources here were set from the netlists that signoff reports it simulated.
-- THD on the schematic, which the specification names, has no committed run
-  on this circuit; THD is given extracted.
+- THD on the schematic, which the specification names, was run without
+  tia_core's wire-load estimates, which left its netlist when the core was
+  drawn: -47.0 dBc at worst (ss_cold), from ``signoff sim signoff/tia.toml
+  thd --schematic --corner tt,ss_hot,ss_cold,ff_cold`` on commit d9ba20b.
+  A run with the estimates put back is not built yet (signoff/pending).
 - The PAM4 eyes are noiseless and carry no jitter, on transistors and on the
   model. The 256-symbol eye on transistors runs at tt alone, the 64-symbol
   eye at every corner.

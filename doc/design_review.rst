@@ -67,7 +67,8 @@ First reading
      - Coils of 2 to 4 nH generated with their substrate capacitance and
        sized in place at ff_cold and ss_hot.
      - peaking and bandwidth rows at every corner, coil_q row; the sizing
-       runs of 2 to 4 nH are in doc/notes/coil_sizing_in_place.rst.
+       runs of 2 to 4 nH are in the design note "Coils of 3 nH earned 5 % of
+       bandwidth at ss_hot".
    * - 7
      - The tap resistors Ra||Rb sit outside the loop and add 75 nA rms,
        against 25 nA budgeted for several smaller sources.
@@ -327,7 +328,7 @@ the design note "Model passed with faults that its bench did not see".
      - The long linearity sweep and long eye did not exist yet.
      - serious
      - ``make model-records``, its results in doc/records.
-     - doc/model_records.rst.
+     - "Long records on the behavioural model".
    * - 7
      - The offset loop is linearised at zero light and the model's sink has
        no range limit.
@@ -448,7 +449,7 @@ same commit (SIGNOFF PASS).
      - noise row, 331.4 nA at worst (ss_hot, 500 uA, run A), against the
        aim of 360 nA. At the crossings the noise at 500 uA reaches
        370.9 nA (ss_hot_rclow), under the 400 nA limit and over that aim
-       (``make crossings`` on commit 3bb9224, doc/corner_runs.rst).
+       (``make crossings`` on commit 3bb9224, "Corner runs outside CI").
    * - 28
      - No way in for an integrator: no quick start, the kit's library that
        works not named, no instance example.
@@ -484,7 +485,7 @@ shaped the fixes of the sixth reading.
      - One driven sink at pd, the fixed, filtered 30 uA pedestal at ref.
      - loop_phase_margin row, 81.5 degrees at worst (run A). The overload
        record keeps the loop's range at ss_hot between 800 and 900 uA
-       (``make overload`` on commit 3bb9224, doc/corner_runs.rst).
+       (``make overload`` on commit 3bb9224, "Corner runs outside CI").
    * - 30
      - A common drive of both sinks cancels gate ripple only as far as the
        sinks' transconductances match: 2.9 dB at 500 uA, against the 25 dB

@@ -10,7 +10,8 @@ Xmain vdd vss in fb out_m tap_m lm ibc tia
 Xdummy vdd vss ref fbr out_r tap_r lr ibc tia
 
 * dummy input load, 142.8 fF at tt, which with the 6.8 fF between its layout
-* wiring and pdr matches the 149.65 fF photodiode
+* wiring and pdr makes the photodiode's 150 fF (149.65 fF for the cathode
+* bench's 8.5 um MIM photodiode)
 * It returns to pdr, which the integrator ties to the photodiode's cathode, so
 * cathode ripple reaches in and ref as the same displacement current.
 XCdum ref pdr sky130_fd_pr__cap_mim_m3_1 w=8.30 l=8.30

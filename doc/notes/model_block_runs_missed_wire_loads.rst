@@ -24,7 +24,8 @@ Fix
 The three block decks carry the same estimates as rx_open: 15 fF at ref and
 20 fF on each coil node (on lp and lm in the coil run, whose fit then holds
 the route beside the coil's own capacitance). ``signoff sim signoff/tia.toml
-model --corner tt,ss_hot,ss_cold,ff_cold`` on the commit of this note read a
+model --corner tt,ss_hot,ss_cold,ff_cold`` on commit 2f2a45c, which holds
+this fix, read a
 blocks' product of 2671 MHz against 2666 MHz at tt, and bandwidth errors of
 2.2 % (tt), 0.15 % (ss_hot), 0.35 % (ss_cold) and 0.55 % (ff_cold). The
 peaking error at ff_cold grew from 0.05 to 0.26 dB (model 1.17 dB against
@@ -32,4 +33,6 @@ peaking error at ff_cold grew from 0.05 to 0.26 dB (model 1.17 dB against
 
 A block deck that is written apart from the cell it stands for has to be
 changed with it. The wire loads of rx_open and those of the model's block
-decks now sit under the same comments, so a search for one finds the other.
+decks now sit under the same comments, so a search for one finds the other,
+and a test (tests/test_model_wire_loads.py) fails when a block deck lacks an
+estimate of rx_open under its name and value.

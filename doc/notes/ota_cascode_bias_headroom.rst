@@ -13,8 +13,9 @@ The OTA's cascode-gate reference is the PMOS diode XMPC fed by the NMOS
 XMB2, a copy of the bias diode. With low-resistance poly at 100 C the bias
 block delivers about 1.5 times its current, and the narrow XMPC (3 um by
 4 um) then needed 1.35 V of VSG. Its gate node vbc, which is XMB2's drain,
-fell to 0.27 V against XMB2's VDSAT of 0.25 V (operating point of the
-headroom bench at ss_hot_rclow, printed from a copy of its deck).
+fell to 0.27 V against XMB2's VDSAT of 0.25 V (the device table that the
+headroom bench prints at ss_hot_rclow in that run: VDS 0.269 V, VDSAT
+0.247 V, 14.9 uA).
 
 Fix
 ---
@@ -36,4 +37,4 @@ ss_cold fall from 189.5 and 173.3 mV to 142.6 and 119.7 mV). At 4 um the
 smallest margin over the locked corners stays 119 mV (ss_hot, a core
 device), and at the crossings it is 52.4 mV in the post-amplifier tails, as
 before the new OTA. The OTA's phase margin at tt reads 81.1 degrees
-(``signoff sim signoff/tia.toml ota --corner tt``).
+(``signoff sim signoff/tia.toml ota --corner tt`` on commit 98b46d0).

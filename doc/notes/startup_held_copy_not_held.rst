@@ -28,7 +28,8 @@ The bench raises the operating point's iteration limit (``.option
 itl1=1000``), and gives the held copy 1 ms, past any limit, when it already
 draws more than 2 mA at time 0, so a copy that was never held cannot pass
 again. ``signoff sim signoff/tia.toml startup --corner
-tt,ss_hot,ss_cold,ff_cold`` on the commit of this note converged at every
+tt,ss_hot,ss_cold,ff_cold`` on commit 19d90ab, which holds this fix,
+converged at every
 corner with no fallback and read, for the ramp and the held copy, 7.02 and
 7.31 us (tt), 8.80 and 9.02 us (ss_hot), 9.80 and 7.57 us (ss_cold), and
 5.56 and 5.88 us (ff_cold).

@@ -89,7 +89,11 @@ ripple on the cathode node (ff_cold, 500 uA); the datasheet gives this as
 the cathode node's allowed ripple.
 
 THD, which the specification asks for on the schematic, is given here
-extracted. The first version's README also had a schematic column, made in
+extracted. On the schematic (`signoff sim signoff/tia.toml thd --schematic
+--corner tt,ss_hot,ss_cold,ff_cold` on commit d9ba20b) it reads -47.0 dBc
+at worst (ss_cold), but tia_core's netlist lost its wire-load estimates
+when the core was drawn, so that figure lacks them; the item stands in
+signoff/pending. The first version's README also had a schematic column, made in
 an uncommitted copy with the core's wire-load estimates put back, which its
 named command could not repeat; it is left out until a make target makes it
 from a commit. signoff's own table (build/signoff/tia/spec/table.md) labels
@@ -244,7 +248,7 @@ parameter comes from block runs at the corner in the command bench `model`
 and outn: it has no pdr, no supply path and no supply rejection, and its
 offset loop is linearised at zero light with no range limit. The datasheet
 ("Behavioural model") gives its parameters, its comparison with the
-transistors and its limits. doc/model_records.rst describes its long records
+transistors and its limits. "Long records on the behavioural model" (doc folder) describes its long records
 (`make model-records`): a PRBS13Q eye of 8191 symbols and a linearity sweep
 at each corner.
 
@@ -293,8 +297,8 @@ them:
 
 | Target | What it runs |
 |---|---|
-| `make records` | the corner runs outside CI (`make crossings`, `make mismatch`, `make overload`), described in doc/corner_runs.rst |
-| `make pd-range` | bandwidth, peaking and noise for photodiodes of 100 to 350 fF behind 0 and 100 ohm, at tt and ss_hot (doc/records/pd_range.rst) |
+| `make records` | the corner runs outside CI (`make crossings`, `make mismatch`, `make overload`), described in "Corner runs outside CI" |
+| `make pd-range` | bandwidth, peaking and noise for photodiodes of 100 to 350 fF behind 0 and 100 ohm, at tt and ss_hot (datasheet, "Photodiode range") |
 | `make datasheet-runs`, `make plots` | the benches behind the datasheet's plots and pin levels, and the plots in doc/plots/ |
 | `make model-records`, `make model-cards` | the model's long records, and the table of its cards |
 | `make budget`, `make budget-record` | the error budget beside the benches' figures |
@@ -305,7 +309,7 @@ Every locked and own row is met at every corner in run A and run B, both
 stretch rows are met, and the five planted faults (four in run A, one in
 run B) are caught. The pending list, signoff/pending, holds two own rows
 missed at corner crossings that CI does not run (`make crossings` on commit
-3bb9224, doc/corner_runs.rst), each by less than 1 dB:
+3bb9224, "Corner runs outside CI"), each by less than 1 dB:
 
 - supply rejection, -29.83 dB at ss_cold_rclow and 500 uA: at the low
   capacitor corner the dummy's 150 fF is about 131 fF, against the
@@ -313,8 +317,11 @@ missed at corner crossings that CI does not run (`make crossings` on commit
 - cathode path, -29.28 dB at ff_hot_rchigh and 500 uA: an imbalance between
   pd and ref that grows with the main sink's current.
 
+It also holds one part not built yet: THD on the schematic with tia_core's
+wire-load estimates put back (see THD above).
+
 Outside the specification's range, the offset loop's range ends between
 800 and 900 uA of average photocurrent at ss_hot (`make overload` on commit
-3bb9224, doc/corner_runs.rst).
+3bb9224, "Corner runs outside CI").
 
 The front end has no logic, so there is no logic bench and no OpenROAD flow.
