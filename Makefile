@@ -11,7 +11,7 @@ BUILT = build/model/rx_frontend.osdi build/coil/coil.spice build/coil/coil_tia.s
 GDS = build/gds/tia_core.gds
 
 .PHONY: all build layout picture views test pytest signoff pending budget budget-record clean records \
-	crossings mismatch overload pd-range datasheet-runs plots model-cards model-records
+	crossings mismatch overload pd-range schematic-rows datasheet-runs plots model-cards model-records
 
 all: build signoff
 
@@ -177,6 +177,30 @@ pd-range: build
 	  --at rser=$(call listed,$(PD_RANGE_RSER)) -j $(RECORD_JOBS) --out $(PD_RANGE_RUNS)/run)
 	$(PYTHON) -m pamtia.pd_range $(PD_RANGE_RUNS)/pd_range.log --commit $(PD_RANGE_RUNS)/commit \
 	  --corners $(PD_RANGE_CORNERS) --cpd $(PD_RANGE_CPD) --rser $(PD_RANGE_RSER) --out doc/records/pd_range.rst
+
+# Main rows on the schematic of tia_core with its wire-load estimates put back
+# inside the subcircuit, one simulation at a time. spice/tia_core.spice stays
+# the drawn core's LVS source, which cannot hold ideal capacitors.
+SCHEMATIC_ROWS = benches/records/schematic_rows.toml
+SCHEMATIC_RUNS = build/records/schematic_rows
+SCHEMATIC_CORNERS = tt ss_hot ss_cold ff_cold
+SCHEMATIC_JOBS ?= 1
+
+build/schematic/tia_core.spice: spice/tia_core.spice spice/tia_core_wires.inc
+	@mkdir -p $(dir $@)
+	awk -v wires=spice/tia_core_wires.inc '/^\.include / { $$2 = "../../spice/" $$2 } \
+	  /^\.ends tia_core/ { while ((getline line < wires) > 0) print line } { print }' $< > $@
+	@test $$(grep -c "^Cw_" $@) -eq $$(grep -c "^Cw_" spice/tia_core_wires.inc)
+
+schematic-rows: build build/schematic/tia_core.spice
+	@rm -rf $(SCHEMATIC_RUNS) && mkdir -p $(SCHEMATIC_RUNS)
+	@(git rev-parse --short=7 HEAD; test -z "$$(git status --porcelain -- . ':!doc')" || echo with uncommitted changes) \
+	  | paste -s -d ' ' > $(SCHEMATIC_RUNS)/commit
+	@$(call logged,$(SCHEMATIC_RUNS)/rows.log,$(SIGNOFF) sim $(SCHEMATIC_ROWS) ac noise thd --schematic \
+	  --corner $(call listed,$(SCHEMATIC_CORNERS)) -j $(SCHEMATIC_JOBS) --out $(SCHEMATIC_RUNS)/run)
+	$(TABULATE) schematic $(SCHEMATIC_RUNS) --corners $(SCHEMATIC_CORNERS) \
+	  --rows transimpedance bandwidth peaking noise thd --commit $(SCHEMATIC_RUNS)/commit \
+	  --out doc/records/schematic_rows.rst
 
 # Runs behind the datasheet's plots and pin levels, two simulations at a time,
 # and the plots from them (doc/plots, made by doc/plot_datasheet.py)
