@@ -210,17 +210,20 @@ E
 F
    Single ``signoff sim`` commands on commit 3bb9224, each named where its
    figure is given.
+G
+   ``make schematic-rows`` on commit 3db6ce2, which runs ``signoff sim
+   --schematic`` on benches/records/schematic_rows.toml, one simulation at a
+   time, for the transimpedance, bandwidth, peaking, noise and THD rows with
+   tia_core's schematic and its wire-load estimates put back (`Rows on the
+   schematic`_).
 
 signoff's own table labels every row of the models configuration "met on the
 schematic", and its values.csv gives "schematic" as the netlist, although run
 A simulated tia_core from its extraction (its notes list only coil_tia, coil,
 dcoc and bias as simulated without a layout). The sources above follow the
 netlists that were simulated. The specification asks for THD on the
-schematic. This datasheet gives it extracted, and gives the schematic run in
-`What was not checked`_: tia_core's netlist lost its wire-load estimates
-when the core was drawn, so a schematic run lacks them, and the first
-version's schematic figure came from a copy with them put back, which no
-committed command makes yet.
+schematic, and run G gives -47.0 dBc at worst there (ss_cold), against
+-46.8 dBc extracted in the table above (run A).
 
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -317,6 +320,29 @@ ff_cold  130.3     2.98                         2.91
 Each figure is the smaller of the two orders. The integrator keeps the
 cathode node within 2.9 mV from 10 kHz to 2 GHz, or keeps the photodiode
 closer to 150 fF.
+
+Rows on the schematic
+---------------------
+
+The specification asks for THD on the schematic, simulated with junction
+areas and estimated wire loads. spice/tia_core.spice is the drawn core's LVS
+source and cannot hold ideal capacitors, so its estimates left it when the
+core was drawn. ``make schematic-rows`` (run G) builds a copy,
+build/schematic/tia_core.spice, with the first cut's eight estimates from
+spice/tia_core_wires.inc put back inside the subcircuit: 20 fF on each TIA
+input, 10 fF on each TIA output, 15 fF on each tap and 15 fF on each output.
+That file gives the wiring that each one stands for beside what the
+extraction puts on the same net. The dummy's MIM, now 142.8 fF to pdr, is drawn
+for 6.8 fF of wiring that no estimate stands for, so ref carries that much
+less than in the layout. The other cells are simulated as in every run.
+
+.. include:: records/schematic_rows.rst
+
+Every row that it ran is met. The estimates leave THD where it was
+(-47.01 dBc at ss_cold without them) but matter for peaking: without them
+the schematic peaks 2.21 dB at ff_cold and 0 uA, over the 2 dB limit
+(``signoff sim signoff/tia.toml thd ac --schematic --corner ss_cold,ff_cold
+-j 1`` on commit 3db6ce2). The extraction peaks 0.87 dB there (run A).
 
 Photodiode range
 ----------------
@@ -646,11 +672,12 @@ What was not checked
   the ground or supply lines is simulated.
 - signoff's own table marks every row "schematic" (see `Runs`_). The
   sources here were set from the netlists that signoff reports it simulated.
-- THD on the schematic, which the specification names, was run without
-  tia_core's wire-load estimates, which left its netlist when the core was
-  drawn: -47.0 dBc at worst (ss_cold), from ``signoff sim signoff/tia.toml
-  thd --schematic --corner tt,ss_hot,ss_cold,ff_cold`` on commit d9ba20b.
-  A run with the estimates put back is not built yet (signoff/pending).
+- THD on the schematic (run G) uses the first cut's wire-load estimates for
+  tia_core as they stood before the core was drawn. They were not set again
+  from the drawn floor plan, whose extraction puts about 56 fF in all on
+  each TIA output (7 fF of it to vss) against the estimate's 10 fF. Of the
+  rows, only transimpedance, bandwidth, peaking, noise and THD were run on
+  the schematic.
 - The PAM4 eyes are noiseless and carry no jitter, on transistors and on the
   model. The 256-symbol eye on transistors runs at tt alone, the 64-symbol
   eye at every corner.

@@ -88,20 +88,24 @@ capacitor corner as the dummy's does. A photodiode of fixed capacitance
 ripple on the cathode node (ff_cold, 500 uA); the datasheet gives this as
 the cathode node's allowed ripple.
 
-THD, which the specification asks for on the schematic, is given here
-extracted. On the schematic (`signoff sim signoff/tia.toml thd --schematic
---corner tt,ss_hot,ss_cold,ff_cold` on commit d9ba20b) it reads -47.0 dBc
-at worst (ss_cold), but tia_core's netlist lost its wire-load estimates
-when the core was drawn, so that figure lacks them; the item stands in
-signoff/pending. The first version's README also had a schematic column, made in
-an uncommitted copy with the core's wire-load estimates put back, which its
-named command could not repeat; it is left out until a make target makes it
-from a commit. signoff's own table (build/signoff/tia/spec/table.md) labels
-every row of this configuration "met on the schematic", and its values.csv
-gives "schematic" as the netlist, although the same run notes that only
-coil_tia, coil, dcoc and bias were simulated without a layout, and the run
-folders' cells.spice holds the flat extraction of tia_core. The column above
-follows the netlist that was simulated.
+THD, which the specification asks for on the schematic, reads -47.0 dBc at
+worst there (ss_cold), against the -46.8 dBc extracted in the table above.
+tia_core's netlist is the drawn core's LVS source and holds no wire-load
+estimates, so `make schematic-rows` builds a copy with the first cut's eight
+estimates (spice/tia_core_wires.inc) put back inside the subcircuit and runs
+`signoff sim benches/records/schematic_rows.toml ac noise thd --schematic
+--corner tt,ss_hot,ss_cold,ff_cold -j 1` on it. On commit 3db6ce2 every row
+that it ran was met, the worst figures being 63.9 dBohm (ff_cold, 0 uA),
+1503 MHz (ss_hot, 500 uA), 1.35 dB of peaking (ff_cold, 0 uA), 329.4 nA
+(ss_hot, 500 uA) and -47.0 dBc (ss_cold), recorded in
+doc/records/schematic_rows.rst.
+
+signoff's own table (build/signoff/tia/spec/table.md) labels every row of
+signoff/tia.toml "met on the schematic", and its values.csv gives
+"schematic" as the netlist, although the same run notes that only coil_tia,
+coil, dcoc and bias were simulated without a layout, and the run folders'
+cells.spice holds the flat extraction of tia_core. The column above follows
+the netlist that was simulated.
 
 ## Quick start
 
@@ -299,6 +303,7 @@ them:
 |---|---|
 | `make records` | the corner runs outside CI (`make crossings`, `make mismatch`, `make overload`), described in "Corner runs outside CI" |
 | `make pd-range` | bandwidth, peaking and noise for photodiodes of 100 to 350 fF behind 0 and 100 ohm, at tt and ss_hot (datasheet, "Photodiode range") |
+| `make schematic-rows` | transimpedance, bandwidth, peaking, noise and THD on tia_core's schematic with its wire-load estimates put back, at the four corners (datasheet, "Rows on the schematic") |
 | `make datasheet-runs`, `make plots` | the benches behind the datasheet's plots and pin levels, and the plots in doc/plots/ |
 | `make model-records`, `make model-cards` | the model's long records, and the table of its cards |
 | `make budget`, `make budget-record` | the error budget beside the benches' figures |
@@ -316,9 +321,6 @@ missed at corner crossings that CI does not run (`make crossings` on commit
   testbench's ideal 150 fF photodiode;
 - cathode path, -29.28 dB at ff_hot_rchigh and 500 uA: an imbalance between
   pd and ref that grows with the main sink's current.
-
-It also holds one part not built yet: THD on the schematic with tia_core's
-wire-load estimates put back (see THD above).
 
 Outside the specification's range, the offset loop's range ends between
 800 and 900 uA of average photocurrent at ss_hot (`make overload` on commit
