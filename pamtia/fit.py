@@ -206,40 +206,205 @@ def integrated_noise(frequency, density, low=1e6, high=1e9):
     return float(np.sqrt(np.trapezoid(density[keep] ** 2, frequency[keep])))
 
 
-# Compression: v_sat tanh(a0 x / v_sat) + b2 x^2, odd and even
+# Static curves: a tanh bend with an even term, then a clip at the swing limits
 
-def compression(x, a0, v_sat, b2):
+def clip(u, v_hi, v_lo, m):
+    u = np.asarray(u, float)
+    ratio = np.where(u > 0, u / v_hi, -u / v_lo)
+    return u / (1 + ratio ** m) ** (1 / m)
+
+
+def static_curve(x, a0, k2, x_bend, v_hi, v_lo, m):
+    """a0 x_bend tanh((x + k2 x^2) / x_bend), clipped at v_hi and -v_lo."""
     x = np.asarray(x, float)
-    return v_sat * np.tanh(a0 * x / v_sat) + b2 * x ** 2
+    return clip(a0 * x_bend * np.tanh((x + k2 * x ** 2) / x_bend), v_hi, v_lo, m)
 
 
-def fit_compression(x, y, limit):
-    """Fit within |x| <= limit, about twice the signal's amplitude, around the curve's centre."""
+def fit_static_curve(x, y, limit=np.inf):
+    """Fit within |x| <= limit, the small-signal part weighted as much as the limits."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
-    if len(x) < 8 or len(x) != len(y) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
-        raise FitError("compression: need at least 8 finite points")
+    if len(x) < 16 or len(x) != len(y) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise FitError("static curve: need at least 16 finite points")
     keep = np.abs(x) <= limit
-    if np.count_nonzero(keep) < 8:
-        raise FitError(f"compression: fewer than 8 points within {limit:g}")
     x, y = x[keep], y[keep]
-    cubic, curve, slope, offset = np.polyfit(x, y, 3)
+    if len(x) < 16:
+        raise FitError(f"static curve: fewer than 16 points within {limit:g}")
+    if np.min(x) >= 0 or np.max(x) <= 0:
+        raise FitError("static curve: the sweep must cross zero")
     # the curve's own offset at x = 0 is the block's, not its distortion
-    y = y - offset
+    y = y - np.interp(0.0, x, y)
+    span = min(-np.min(x), np.max(x))
+    centre = np.abs(x) <= 0.3 * span
+    if np.count_nonzero(centre) < 5:
+        raise FitError("static curve: fewer than 5 points in its centre")
+    curve, slope, _ = np.polyfit(x[centre], y[centre], 2)
     if slope <= 0:
-        raise FitError("compression: slope at the origin is not positive")
-    # a0 x - a0^3 x^3 / (3 v_sat^2) matches the cubic term; a flat curve saturates far out
-    v_sat = np.sqrt(slope ** 3 / (3 * -cubic)) if cubic < 0 else 100 * np.max(np.abs(y))
+        raise FitError("static curve: slope at the origin is not positive")
+    weight = 1 + 3 * np.exp(-(x / (0.25 * span)) ** 2)
+    scale = np.max(np.abs(y))
+
+    # parameters scaled to about one: gain, even term and bend by the sweep's span
+    def unpack(values):
+        a0, k2, bend, v_hi, v_lo, m = values
+        return slope * a0, k2 / span, span * bend, scale * v_hi, scale * v_lo, m
 
     def residual(values):
-        a0, log_v_sat, b2 = values
-        return compression(x, a0, np.exp(log_v_sat), b2) - y
+        return weight * (static_curve(x, *unpack(values)) - y) / scale
 
-    result = least_squares(residual, [slope, np.log(v_sat), curve], xtol=1e-14, ftol=1e-14,
-                           max_nfev=4000)
+    start = [1.0, np.clip(curve / slope * span, -0.9, 0.9), 3.0, np.max(y) / scale,
+             -np.min(y) / scale, 4.0]
+    result = least_squares(residual, start, bounds=([0.2, -2, 0.05, 0.05, 0.05, 1],
+                                                    [5, 2, 100, 5, 5, 40]),
+                           xtol=1e-12, ftol=1e-12, max_nfev=20000)
     if not result.success:
-        raise FitError(f"compression: fit did not converge ({result.message})")
-    a0, log_v_sat, b2 = result.x
-    scale = np.max(np.abs(y))
-    worst = float(np.max(np.abs(residual(result.x)))) / scale
-    return {"a0": float(a0), "v_sat": float(np.exp(log_v_sat)), "b2": float(b2), "worst": worst}
+        raise FitError(f"static curve: fit did not converge ({result.message})")
+    a0, k2, x_bend, v_hi, v_lo, m = unpack(result.x)
+    worst = float(np.max(np.abs(static_curve(x, a0, k2, x_bend, v_hi, v_lo, m) - y))) / scale
+    return {"a0": float(a0), "k2": float(k2), "x_bend": float(x_bend), "v_hi": float(v_hi),
+            "v_lo": float(v_lo), "m": float(m), "worst": worst}
+
+
+def harmonics_db(curve, amplitude, orders=(2, 3), points=512):
+    """Harmonics of a static curve driven by a sine, in dB below the fundamental."""
+    phase = 2 * np.pi * np.arange(points) / points
+    spectrum = np.abs(np.fft.rfft(curve(amplitude * np.sin(phase))))
+    return [float(20 * np.log10(max(spectrum[order], 1e-30) / spectrum[1])) for order in orders]
+
+
+# TIA distortion against frequency: the static bend's, raised where the loop
+# gain falls by (1 + s/w_hd) / (1 + s/w_hd_top), at the harmonic's frequency.
+# At the output it adds to the post-amplifier's own even term, so the fit
+# takes the two with their signs.
+
+def distortion_rise(frequency, f_hd, f_hd_top):
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return (1 + s / (2 * np.pi * f_hd)) / (1 + s / (2 * np.pi * f_hd_top))
+
+
+def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post):
+    """f_hd and f_hd_top from the output's HD2 at several frequencies.
+
+    k2_tia is the TIA's even term referred to its input current, k2_post the
+    post-amplifier's referred to the TIA's input (its own times the TIA's gain).
+    """
+    frequency = np.asarray(frequency, float)
+    hd2_db = np.asarray(hd2_db, float)
+    if len(frequency) < 2 or len(hd2_db) != len(frequency) or not np.all(np.isfinite(hd2_db)):
+        raise FitError("distortion: need HD2 at two or more frequencies")
+    if k2_tia + k2_post == 0:
+        raise FitError("distortion: the static even terms cancel")
+
+    def predicted(values):
+        f_hd, f_top = np.exp(values)
+        even = k2_tia * distortion_rise(2 * frequency, f_hd, f_top) + k2_post
+        return static_hd2_db + 20 * np.log10(np.abs(even) / abs(k2_tia + k2_post))
+
+    def residual(values):
+        return predicted(values) - hd2_db
+
+    start = np.log([2 * np.max(frequency), 100 * np.max(frequency)])
+    result = least_squares(residual, start, bounds=(np.log([1e6, 1e7]), np.log([1e12, 1e14])),
+                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise FitError(f"distortion: fit did not converge ({result.message})")
+    f_hd, f_top = np.exp(result.x)
+    worst = float(np.max(np.abs(residual(result.x))))
+    return {"f_hd": float(f_hd), "f_hd_top": float(f_top), "worst_db": worst}
+
+
+# Offset loop's sink: a square-law device under its source resistance, with the
+# weak-to-strong inversion interpolation of its overdrive
+
+def sink_current(gate, vth, beta, r_s, n, i_top, m_top, temperature=300.15):
+    phi = 1.380649e-23 * temperature / 1.602176634e-19
+    overdrive = 2 * n * phi * np.logaddexp(0.0, (np.asarray(gate, float) - vth) / (2 * n * phi))
+    root = np.sqrt(1 + 2 * beta * r_s * overdrive)
+    square_law = beta / 2 * ((root - 1) / (beta * r_s)) ** 2
+    return clip(square_law, i_top, 1.0, m_top)
+
+
+SINK = ("vth", "beta", "r_s", "n", "i_top", "m_top")
+
+
+def fit_sink(gate, current, temperature=300.15):
+    """The sink's current against its gate where the loop holds it, to the top of its range."""
+    gate = np.asarray(gate, float)
+    current = np.asarray(current, float)
+    if len(gate) < 8 or len(gate) != len(current) or not np.all(np.isfinite(gate)) \
+            or not np.all(np.isfinite(current)):
+        raise FitError("sink: need at least 8 finite points")
+    keep = current > 2e-6
+    if np.count_nonzero(keep) < 8:
+        raise FitError("sink: fewer than 8 points above 2 uA")
+    gate, current = gate[keep], current[keep]
+    floor = 0.02 * np.max(current)
+
+    def unpack(values):
+        vth, log_beta, log_r, n, log_top, m_top = values
+        return vth, np.exp(log_beta), np.exp(log_r), n, np.exp(log_top), m_top
+
+    def residual(values):
+        model = sink_current(gate, *unpack(values), temperature=temperature)
+        return (model - current) / (current + floor)
+
+    start = [np.min(gate) - 0.05, np.log(3e-3), np.log(450.0), 1.4, np.log(1.2 * np.max(current)), 4]
+    result = least_squares(residual, start,
+                           bounds=([-0.5, np.log(1e-5), 0, 1, np.log(1e-5), 1],
+                                   [1.5, 0, np.log(1e5), 3, 0, 40]),
+                           xtol=1e-12, ftol=1e-12, max_nfev=8000)
+    if not result.success:
+        raise FitError(f"sink: fit did not converge ({result.message})")
+    values = unpack(result.x)
+    model = sink_current(gate, *values, temperature=temperature)
+    worst = float(np.max(np.abs(model - current) / np.maximum(current, floor)))
+    fitted = {name: float(value) for name, value in zip(SINK, values)}
+    fitted["worst"] = worst
+    return fitted
+
+
+def sink_transconductance(gate, sink, temperature=300.15, step=1e-4):
+    values = [sink[name] for name in SINK]
+    return float((sink_current(gate + step, *values, temperature=temperature)
+                  - sink_current(gate - step, *values, temperature=temperature)) / (2 * step))
+
+
+# Sink noise against its transconductance g_s:
+# in_sink0^2 + 4 k T gamma g_s + k_gate g_s^2 / f^a_gate
+
+def fit_sink_noise(frequency, densities, transconductances, temperature=300.15, low=1e6, high=1e9):
+    """One density a sink current, each with the sink's transconductance there."""
+    frequency = np.asarray(frequency, float)
+    if len(densities) < 2 or len(densities) != len(transconductances):
+        raise FitError("sink noise: need two or more currents")
+    keep = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(keep) < 8:
+        raise FitError(f"sink noise: fewer than 8 points between {low:g} and {high:g} Hz")
+    f = frequency[keep]
+    powers = []
+    for density in densities:
+        density = np.asarray(density, float)
+        if len(density) != len(frequency) or not np.all(np.isfinite(density)) or np.any(density <= 0):
+            raise FitError("sink noise: a density holds nan, inf, a non-positive value or a "
+                           "different sweep")
+        powers.append(density[keep] ** 2)
+    powers = np.array(powers)
+    g = np.asarray(transconductances, float)[:, None]
+    thermal = 4 * 1.380649e-23 * temperature
+
+    def model(values):
+        floor, gamma, log_k, exponent = values
+        return floor ** 2 * 1e-24 + thermal * gamma * g + np.exp(log_k) * g ** 2 / f ** exponent
+
+    def residual(values):
+        return (np.log(model(values)) - np.log(powers)).ravel()
+
+    start = [1.0, 1.0, np.log(np.max(powers[:, 0] / g[:, 0] ** 2) * f[0] ** 2), 2.0]
+    result = least_squares(residual, start, bounds=([0, 0, -200, 0.5], [100, 20, 200, 4]),
+                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise FitError(f"sink noise: fit did not converge ({result.message})")
+    floor, gamma, log_k, exponent = result.x
+    worst = float(np.max(np.abs(np.sqrt(model(result.x) / powers) - 1)))
+    return {"in_sink0": float(floor * 1e-12), "gamma_s": float(gamma), "k_gate": float(np.exp(log_k)),
+            "a_gate": float(exponent), "worst": worst}

@@ -32,14 +32,31 @@ THD_F0 = 100e6
 FIT_SPAN = 1.5
 # the bench's load on each output pin, outside the model's own c_out
 OUTPUT_LOAD = 100e-15
-# signal amplitude of the THD row and the eyes, at the input
-SIGNAL = 100e-6
-# worst relative error of a block fit over its band, and of a static curve
+# worst relative error of a block fit over its band, of a static curve and of
+# the sink's current
 FIT_LIMIT = 0.25
 CURVE_LIMIT = 0.05
-# the step run: 0 to 500 uA at 1 us, settled within 10 mV
+SINK_LIMIT = 0.05
+# Worst error of the distortion fit's HD2. The transistors' HD2 dips near
+# 100 MHz, where the TIA's and the post-amplifier's even terms cancel, and one
+# zero cannot follow the dip: at tt the fit reads 4.4 dB high there.
+DISTORTION_LIMIT_DB = 6.0
+# The TIA's static curve is fitted to 500 uA each side, the widest swing of
+# the linearity sweep (1 mA pp); at ss_hot the taps fold back past -450 uA,
+# which a monotonic curve cannot follow.
+STATIC_SPAN = 500e-6
+# the TIA's distortion runs: 200 uA pp around 250 uA at these frequencies
+HD_FREQUENCIES = (30e6, 100e6, 300e6, 600e6)
+HD_AVERAGE = 250e-6
+HD_AMPLITUDE = 100e-6
+# the sink's noise is taken at these average photocurrents
+NOISE_CURRENTS = (0.0, 250e-6, 500e-6)
+# the step runs: 0 to 500 uA at 1 us, settled within 10 mV
 STEP_AT = 1e-6
 SETTLE_BAND = 10e-3
+# the comparison runs beside the step: THD at 600 MHz and at 1 mA pp, noise under light
+THD_600 = 600e6
+THD_LARGE = 100e6
 
 # post-amplifier inputs of the drawn core, cut from the taps for the block runs
 CUT_GATES = {"tap_m": "pa_inn", "tap_r": "pa_inp"}
@@ -154,22 +171,21 @@ def capacitance(frequency, admittance, target):
 
 # Block runs
 
-def offset_loop(folder, tia_op):
+def offset_loop(folder, tia_op, temperature):
     v_in, v_ref, v_outp, v_outn = tia_op
     params = {"v_in": v_in, "v_ref": v_ref, "v_cm": (v_outp + v_outn) / 2, "z_dc": PATH_DC,
               "iavg": 0.0}
+    noise_files = [f"dcoc_noise_{round(current * 1e6)}.raw" for current in NOISE_CURRENTS]
     run_deck(folder, "dcoc.sp", params,
-             ["dcoc_op.txt", "dcoc_noise.raw", "dcoc_ac.raw", "dcoc_drain.raw", "dcoc_input.raw"])
+             ["dcoc_op.txt", "dcoc_ac.raw", "dcoc_drain.raw", "dcoc_input.raw", "dcoc_sink.raw"]
+             + noise_files)
     op = read_prints(folder / "dcoc_op.txt")
-    v_os, supply = need(op, ["v(d)", "i(vdd)"], "dcoc_op.txt")
+    v_os, v_gate0, supply = need(op, ["v(d)", "v(xoff.gate)", "i(vdd)"], "dcoc_op.txt")
 
     loop = load(folder, "dcoc_ac.raw")
     frequency = np.real(loop["frequency"])
     gate = loop["v(xoff.gate)"] / loop["v(d)"]
     integrator = fit.fit_integrator(frequency, gate)
-    # the loop's sign is the circuit's: the integrator's and the sink's together
-    sink = near(frequency, loop["i(vsm)"] / loop["v(xoff.gate)"], 1e3)
-    g_sink = integrator["sign"] * float(np.real(sink))
 
     drain = load(folder, "dcoc_drain.raw")
     frequency = np.real(drain["frequency"])
@@ -182,12 +198,36 @@ def offset_loop(folder, tia_op):
     c_loop = capacitance(frequency, admittance, 1e9)
     g_loop = abs(float(np.real(near(frequency, admittance, 1e8))))
 
-    noise = load(folder, "dcoc_noise.raw")
+    # the sink's current against its gate, where the loop holds it, and the
+    # OTA's rails, where it has run out on either side
+    sweep = load(folder, "dcoc_sink.raw")
+    light = np.real(sweep[sweep.names[0]])
+    gate_sweep = np.real(sweep["v(xoff.gate)"])
+    sink_sweep = np.real(sweep["i(vsm)"])
+    pedestal_sweep = np.real(sweep["i(vrm)"])
+    held = np.abs(sink_sweep - pedestal_sweep - light) < 1e-6
+    if np.all(held):
+        raise BenchError("dcoc sink sweep: the loop never ran out, so the sweep shows no ceiling")
+    if np.count_nonzero(held) < 20:
+        raise BenchError("dcoc sink sweep: the loop holds fewer than 20 points")
+    sink = fit.fit_sink(gate_sweep[held], sink_sweep[held], temperature)
+    ota = np.real(sweep["v(ota)"])
+    rails = (float(np.min(ota)), float(np.max(ota)))
+
+    # the sink's noise under light, each at its transconductance there
+    densities, transconductances = [], []
+    for current, name in zip(NOISE_CURRENTS, noise_files):
+        noise = load(folder, name)
+        densities.append(np.real(noise["onoise_spectrum"]))
+        at = float(np.interp(current, light[held], gate_sweep[held]))
+        transconductances.append(fit.sink_transconductance(at, sink, temperature))
+    sink_noise = fit.fit_sink_noise(np.real(noise["frequency"]), densities, transconductances,
+                                    temperature)
     return {
-        "v_os": v_os, "i_loop": -supply, "g_sink": g_sink, "c_sink": c_sink,
+        "v_os": v_os, "v_gate0": v_gate0, "i_loop": -supply, "c_sink": c_sink,
         "c_pedestal": c_pedestal, "c_loop": c_loop, "r_loop": 1 / max(g_loop, 1e-12),
-        "integrator": integrator,
-        "noise": (np.real(noise["frequency"]), np.real(noise["onoise_spectrum"])),
+        "integrator": integrator, "sink": sink, "rails": rails, "sink_noise": sink_noise,
+        "ceiling_ua": float(np.max(sink_sweep)) * 1e6,
     }
 
 
@@ -220,10 +260,20 @@ def tia_block(folder, loop):
     sweep = np.real(static[static.names[0]])
     taps = np.real(static["v(tap_r)"] - static["v(tap_m)"])
 
+    # the output's harmonics under light, against frequency
+    hd_files = [f"tia_hd_{round(f / 1e6)}.raw" for f in HD_FREQUENCIES]
+    run_deck(folder, "tia_hd.sp", params, hd_files)
+    harmonics = []
+    for f, name in zip(HD_FREQUENCIES, hd_files):
+        run = load(folder, name)
+        time = np.real(run["time"])
+        signal = np.real(run["v(outp)"] - run["v(outn)"])
+        harmonics.append([measure.harmonic_dbc(time, signal, f, order) for order in (2, 3)])
+
     noise = load(folder, "tia_noise.raw")
     return {
         "op": values, "frequency": frequency, "zin": zin, "zcore": zcore,
-        "r_source": r_source, "static": (sweep, taps),
+        "r_source": r_source, "static": (sweep, taps), "harmonics": np.array(harmonics),
         "noise": (np.real(noise["frequency"]), np.real(noise["inoise_spectrum"])),
     }
 
@@ -258,6 +308,11 @@ def checked(name, result, limit=FIT_LIMIT):
     return result
 
 
+def curve_of(fitted):
+    values = [fitted[name] for name in ("a0", "k2", "x_bend", "v_hi", "v_lo", "m")]
+    return lambda x: fit.static_curve(x, *values)
+
+
 def parameters(tia, postamp, coil, loop):
     """Fits every block and returns the model card's values, each fit's error and the stages."""
     frequency = tia["frequency"]
@@ -275,23 +330,28 @@ def parameters(tia, postamp, coil, loop):
         postamp["frequency"], postamp["gain"], post_coil["r_coil"], post_coil["l_coil"],
         post_coil["c_coil"], post_coil["r_shunt"], high=high))
     integrator = checked("integrator", loop["integrator"])
+    sink = checked("sink", loop["sink"], SINK_LIMIT)
 
-    # static curves within twice the signal's amplitude
-    sweep, taps = tia["static"]
-    tia_curve = checked("TIA static", fit.fit_compression(sweep, taps, 2 * SIGNAL), CURVE_LIMIT)
-    drive, output = postamp["static"]
-    tap_swing = 2 * SIGNAL * tia_curve["a0"]
-    post_curve = checked("post-amplifier static",
-                         fit.fit_compression(drive, output, tap_swing), CURVE_LIMIT)
+    # static curves over the whole sweep, to 1 mA pp and past the tail's limit
+    tia_curve = checked("TIA static", fit.fit_static_curve(*tia["static"], STATIC_SPAN),
+                        CURVE_LIMIT)
+    post_curve = checked("post-amplifier static", fit.fit_static_curve(*postamp["static"]),
+                         CURVE_LIMIT)
 
-    noise_frequency, tia_noise = tia["noise"]
-    sink_frequency, sink_noise = loop["noise"]
-    if len(noise_frequency) != len(sink_frequency) or np.any(
-            np.abs(noise_frequency / sink_frequency - 1) > 1e-6):
-        raise BenchError("TIA and offset-loop noise runs have different sweeps")
-    density = np.sqrt(tia_noise ** 2 + sink_noise ** 2)
-    noise = fit.fit_noise(noise_frequency, density)
-    c_total = source["c_in"] + PHOTODIODE
+    # the TIA's distortion against frequency, over the static curves'
+    def chain(x):
+        return curve_of(post_curve)(curve_of(tia_curve)(x))
+
+    static_hd2, _ = fit.harmonics_db(chain, HD_AMPLITUDE)
+    rise = fit.fit_distortion(HD_FREQUENCIES, tia["harmonics"][:, 0], static_hd2, tia_curve["k2"],
+                              post_curve["k2"] * tia_curve["a0"])
+    if rise["worst_db"] > DISTORTION_LIMIT_DB:
+        raise BenchError(f"distortion fit misses the output's HD2 by {rise['worst_db']:.1f} dB "
+                         f"(at most {DISTORTION_LIMIT_DB:g} dB)")
+
+    # the TIA's own noise; the sinks' noise comes in the model with their current
+    noise = fit.fit_noise(*tia["noise"])
+    sink_noise = loop["sink_noise"]
 
     c_out = amplifier["c_out"] - OUTPUT_LOAD
     if c_out <= 0:
@@ -302,31 +362,42 @@ def parameters(tia, postamp, coil, loop):
     op = tia["op"]
     card = {
         "v_in": op["v(in)"], "c_in": source["c_in"], "r_in": source["r_in"],
-        "l_in": source["l_in"],
-        "in_white": noise["in_white"], "en": noise["en_c"] / c_total, "c_total": c_total,
+        "l_in": source["l_in"], "c_dummy": PHOTODIODE,
+        "in_white": noise["in_white"], "en": noise["en_c"] / (source["c_in"] + PHOTODIODE),
         "z_tia": stage["k"], "f_tia": stage["f0"], "q_tia": stage["q"], "fz_tia": stage["fz"],
-        "fp_tia": stage["fp"], "i_sat_tia": tia_curve["v_sat"] / tia_curve["a0"],
-        "k2_tia": tia_curve["b2"] / tia_curve["a0"],
-        "gm": amplifier["gm"], "i_max": post_curve["v_sat"] / (2 * dc_load),
-        "g2": post_curve["b2"] / (2 * dc_load),
-        "f_gm": amplifier["f_gm"], "r_load": amplifier["r_load"], "c_out": c_out,
-        "r_pair": amplifier["r_pair"],
+        "fp_tia": stage["fp"],
+        "i_bend_tia": tia_curve["x_bend"], "k2_tia": tia_curve["k2"],
+        "f_hd": rise["f_hd"], "f_hd_top": rise["f_hd_top"],
+        "v_hi_tia": tia_curve["v_hi"], "v_lo_tia": tia_curve["v_lo"], "m_tia": tia_curve["m"],
+        "gm": amplifier["gm"], "f_gm": amplifier["f_gm"],
+        "v_bend_pa": post_curve["x_bend"], "k2_pa": post_curve["k2"],
+        "i_hi": post_curve["v_hi"] / (2 * dc_load), "i_lo": post_curve["v_lo"] / (2 * dc_load),
+        "m_pa": post_curve["m"],
+        "r_load": amplifier["r_load"], "c_out": c_out, "r_pair": amplifier["r_pair"],
         "r_coil": post_coil["r_coil"], "l_coil": post_coil["l_coil"],
         "c_coil": post_coil["c_coil"], "r_shunt": post_coil["r_shunt"],
         "f_int": integrator["f_int"], "a_int": integrator["a_int"],
-        "f_gate": integrator["f_gate"], "g_sink": loop["g_sink"], "v_os": loop["v_os"],
+        "loop_sign": integrator["sign"], "f_gate": integrator["f_gate"],
+        "v_gate0": loop["v_gate0"], "v_rail_lo": loop["rails"][0], "v_rail_hi": loop["rails"][1],
+        "vth_s": sink["vth"], "beta_s": sink["beta"], "r_s": sink["r_s"], "n_s": sink["n"],
+        "i_top_s": sink["i_top"], "m_top_s": sink["m_top"], "v_os": loop["v_os"],
+        "in_sink0": sink_noise["in_sink0"], "gamma_s": sink_noise["gamma_s"],
+        "k_gate": sink_noise["k_gate"], "a_gate": sink_noise["a_gate"],
         "v_cm": (op["v(outp)"] + op["v(outn)"]) / 2, "i_dd": -op["i(vdd)"] + loop["i_loop"],
     }
     for name, value in card.items():
         if not math.isfinite(value):
             raise BenchError(f"model parameter {name} is not a number")
     fits = {"input": source["worst"], "tia": stage["worst"], "postamp": amplifier["worst"],
-            "coil": post_coil["worst"], "integrator": integrator["worst"],
-            "tia_static": tia_curve["worst"], "postamp_static": post_curve["worst"]}
+            "coil": post_coil["worst"], "integrator": integrator["worst"], "sink": sink["worst"],
+            "tia_static": tia_curve["worst"], "postamp_static": post_curve["worst"],
+            "sink_noise": sink_noise["worst"]}
     stages = {
         "tia_bw_mhz": stage_bandwidth(frequency, share * tia["zcore"]),
         "postamp_bw_mhz": stage_bandwidth(postamp["frequency"], postamp["gain"]),
         "blocks_bw_mhz": band / 1e6,
+        "hd_fit_db": rise["worst_db"],
+        "sink_ceiling_ua": loop["ceiling_ua"],
     }
     return card, fits, stages
 
@@ -341,59 +412,79 @@ def model_card(card, vdd):
     return "\n".join(lines) + "\n"
 
 
-# Model runs
+# Runs on the model and on the transistors, with the same stimulus
 
-def model_runs(folder):
-    run_deck(folder, "model_ac.sp", {}, ["model_ac.raw"])
-    ac = load(folder, "model_ac.raw")
-    figures = measure.ac_figures(np.real(ac["frequency"]), ac["v(outp)"] - ac["v(outn)"])
+def differential(run):
+    return np.real(run["time"]), np.real(run["v(outp)"] - run["v(outn)"])
 
-    run_deck(folder, "model_noise.sp", {}, ["model_noise.raw"])
-    noise = load(folder, "model_noise.raw")
-    figures["noise_na"] = fit.integrated_noise(np.real(noise["frequency"]),
-                                               np.real(noise["inoise_spectrum"])) * 1e9
 
-    run_deck(folder, "model_thd.sp", {}, ["model_thd.raw"])
-    thd = load(folder, "model_thd.raw")
-    figures["thd_dbc"] = measure.thd_dbc(np.real(thd["time"]),
-                                         np.real(thd["v(outp)"] - thd["v(outn)"]), THD_F0)
+def compared_runs(folder, prefix):
+    """The figures of one set of runs: prefix "model" for the model, "front" for the transistors."""
+    figures = {}
+    if prefix == "model":
+        run_deck(folder, "model_ac.sp", {}, ["model_ac.raw"])
+        ac = load(folder, "model_ac.raw")
+        figures.update(measure.ac_figures(np.real(ac["frequency"]), ac["v(outp)"] - ac["v(outn)"]))
 
-    run_deck(folder, "model_step.sp", {}, ["model_step.raw"])
-    step = load(folder, "model_step.raw")
-    figures.update(settling(np.real(step["time"]), np.real(step["v(outp)"] - step["v(outn)"])))
+        run_deck(folder, "model_noise.sp", {}, ["model_noise.raw"])
+        noise = load(folder, "model_noise.raw")
+        figures["noise_na"] = fit.integrated_noise(np.real(noise["frequency"]),
+                                                   np.real(noise["inoise_spectrum"])) * 1e9
 
-    run_deck(folder, "model_eye.sp", {}, ["model_eye.raw"])
-    eye = load(folder, "model_eye.raw")
-    figures.update(measure.eye_figures(np.real(eye["time"]),
-                                       np.real(eye["v(outp)"] - eye["v(outn)"]),
-                                       pam4.debruijn(EYE_ORDER)))
+        run_deck(folder, "model_thd.sp", {}, ["model_thd.raw"])
+        figures["thd_dbc"] = measure.thd_dbc(*differential(load(folder, "model_thd.raw")), THD_F0)
+
+        run_deck(folder, "model_eye.sp", {}, ["model_eye.raw"])
+        eye = load(folder, "model_eye.raw")
+        figures.update(measure.eye_figures(*differential(eye), pam4.debruijn(EYE_ORDER)))
+    else:
+        run_deck(folder, "front.sp", {"iavg": 0.0}, ["front_ac.raw"])
+        ac = load(folder, "front_ac.raw")
+        figures.update(measure.ac_figures(np.real(ac["frequency"]), ac["v(outp)"] - ac["v(outn)"]))
+
+    run_deck(folder, f"{prefix}_step.sp", {}, [f"{prefix}_step.raw"])
+    figures.update(settling(*differential(load(folder, f"{prefix}_step.raw")), prefix))
+
+    run_deck(folder, f"{prefix}_thd_600.sp", {}, [f"{prefix}_thd_600.raw"])
+    figures["thd_600_dbc"] = measure.thd_dbc(*differential(load(folder, f"{prefix}_thd_600.raw")),
+                                             THD_600)
+    run_deck(folder, f"{prefix}_thd_large.sp", {}, [f"{prefix}_thd_large.raw"])
+    large = differential(load(folder, f"{prefix}_thd_large.raw"))
+    figures["thd_large_dbc"] = measure.thd_dbc(*large, THD_LARGE)
+
+    run_deck(folder, f"{prefix}_noise_light.sp", {}, [f"{prefix}_noise_light.raw"])
+    noise = load(folder, f"{prefix}_noise_light.raw")
+    figures["noise_light_na"] = fit.integrated_noise(np.real(noise["frequency"]),
+                                                     np.real(noise["inoise_spectrum"])) * 1e9
     return figures
 
 
-def settling(time, signal):
+def settling(time, signal, name):
     """Time from the step until the output stays within SETTLE_BAND of its level before it."""
     before = signal[time < STEP_AT]
-    if len(before) == 0 or time[-1] < STEP_AT + 20e-6:
-        raise BenchError("step run is too short")
+    if len(before) == 0 or time[-1] < STEP_AT + 5e-6:
+        raise BenchError(f"{name} step run is too short")
     level = float(before[-1])
     outside = np.nonzero(np.abs(signal - level) > SETTLE_BAND)[0]
     if len(outside) == 0:
-        raise BenchError("step run: the output never left its level, no step was seen")
+        raise BenchError(f"{name} step run: the output never left its level, no step was seen")
     settled = time[outside[-1]]
-    if settled > time[-1] - 5e-6:
-        raise BenchError(f"step run: the offset loop has not settled {1e6 * (time[-1] - STEP_AT):g} "
-                         f"us after a 500 uA step ({1e3 * (signal[-1] - level):.0f} mV off)")
+    if settled > time[-1] - 1e-6:
+        raise BenchError(f"{name} step run: the offset loop has not settled "
+                         f"{1e6 * (time[-1] - STEP_AT):g} us after a 500 uA step "
+                         f"({1e3 * (signal[-1] - level):.0f} mV off)")
     return {"step_settle_us": (settled - STEP_AT) * 1e6,
             "step_offset_mv": (signal[-1] - level) * 1e3}
 
 
-def transistors(folder):
-    run_deck(folder, "front.sp", {"iavg": 0.0}, ["front_ac.raw"])
-    ac = load(folder, "front_ac.raw")
-    return measure.ac_figures(np.real(ac["frequency"]), ac["v(outp)"] - ac["v(outn)"])
-
-
 # Bench
+
+def corner_temperature(header):
+    found = re.findall(r"^\.temp\s+(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"{header}: expected one .temp line, found {len(found)}")
+    return float(found[0]) + 273.15
+
 
 def prepare(folder, header, netlist, osdi):
     if not osdi.is_file():
@@ -416,20 +507,24 @@ def prepare(folder, header, netlist, osdi):
 
 def bench(folder, header, netlist, vdd, osdi=OSDI):
     prepare(folder, header, netlist, osdi)
+    temperature = corner_temperature(header)
     first = tia_block(folder, None)
-    loop = offset_loop(folder, [first[name] for name in ("v(in)", "v(ref)", "v(outp)", "v(outn)")])
+    loop = offset_loop(folder, [first[name] for name in ("v(in)", "v(ref)", "v(outp)", "v(outn)")],
+                       temperature)
     tia = tia_block(folder, loop)
     postamp = postamp_block(folder, tia, loop)
     coil = coil_block(folder)
     card, fits, stages = parameters(tia, postamp, coil, loop)
     (folder / "model.inc").write_text(model_card(card, vdd))
 
-    model = model_runs(folder)
-    real = transistors(folder)
-    error = abs(model["bw_mhz"] / real["bw_mhz"] - 1) * 100
+    model = compared_runs(folder, "model")
+    real = compared_runs(folder, "front")
+
+    def relative(name):
+        return abs(model[name] / real[name] - 1) * 100
 
     figures = [
-        ("bw_error_pct", error),
+        ("bw_error_pct", relative("bw_mhz")),
         ("rlm", model["rlm"]),
         ("model_bw_mhz", model["bw_mhz"]),
         ("transistor_bw_mhz", real["bw_mhz"]),
@@ -443,8 +538,20 @@ def bench(folder, header, netlist, vdd, osdi=OSDI):
         ("zt_error_db", abs(model["zt_dbohm"] - real["zt_dbohm"])),
         ("peaking_error_db", abs(model["peaking_db"] - real["peaking_db"])),
         ("model_rise_db", model["rise_db"]),
+        ("step_error_pct", relative("step_settle_us")),
         ("model_step_settle_us", model["step_settle_us"]),
+        ("transistor_step_settle_us", real["step_settle_us"]),
         ("model_step_offset_mv", model["step_offset_mv"]),
+        ("transistor_step_offset_mv", real["step_offset_mv"]),
+        ("thd_600_error_db", abs(model["thd_600_dbc"] - real["thd_600_dbc"])),
+        ("model_thd_600_dbc", model["thd_600_dbc"]),
+        ("transistor_thd_600_dbc", real["thd_600_dbc"]),
+        ("thd_large_error_db", abs(model["thd_large_dbc"] - real["thd_large_dbc"])),
+        ("model_thd_large_dbc", model["thd_large_dbc"]),
+        ("transistor_thd_large_dbc", real["thd_large_dbc"]),
+        ("noise_light_error_pct", relative("noise_light_na")),
+        ("model_noise_light_na", model["noise_light_na"]),
+        ("transistor_noise_light_na", real["noise_light_na"]),
     ]
     figures += list(stages.items())
     figures += [(f"fit_{name}_pct", worst * 100) for name, worst in fits.items()]

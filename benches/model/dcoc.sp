@@ -23,7 +23,10 @@ Vpa ipa 0 0.7
 
 * The signal path stands in as a transimpedance to close the loop for the
 * operating point alone: 1 MF into 1 F opens it above a microhertz.
-Bpath path 0 v = '-{z_dc} * (i(Vsm) - i(Vrm) - {iavg})'
+* The average photocurrent is a source, so that a sweep can take the sink
+* past its ceiling.
+Viavg iavg 0 dc {iavg}
+Bpath path 0 v = '-{z_dc} * (i(Vsm) - i(Vrm) - v(iavg))'
 Rslow path held 1e6
 Cslow held 0 1
 Vac held d dc 0 ac 1
@@ -42,7 +45,7 @@ op
 print v(d) i(Vsm) i(Vrm) v(xoff.gate) v(ota) i(Vdd) > dcoc_op.txt
 noise v(hd) Vac dec 20 1e6 1e9 1
 setplot noise1
-write dcoc_noise.raw onoise_spectrum
+write dcoc_noise_0.raw onoise_spectrum
 ac dec 20 1 1e9
 write dcoc_ac.raw v(d) i(Vsm) i(Vrm) v(xoff.gate) v(ota)
 * the sinks' drain admittances, which load the TIA inputs
@@ -58,5 +61,19 @@ alter Vip ac = 1
 alter Vin ac = 1
 ac dec 20 1e6 1e10
 write dcoc_input.raw i(Vip) i(Vin)
+alter Vip ac = 0
+alter Vin ac = 0
+* sink noise under light, at 250 and 500 uA of average photocurrent
+alter Viavg dc = 250u
+noise v(hd) Vac dec 20 1e6 1e9 1
+setplot previous
+write dcoc_noise_250.raw onoise_spectrum
+alter Viavg dc = 500u
+noise v(hd) Vac dec 20 1e6 1e9 1
+setplot previous
+write dcoc_noise_500.raw onoise_spectrum
+* the sink's current against its gate, from below no light to past its ceiling
+dc Viavg -100u 2m 10u
+write dcoc_sink.raw v(xoff.gate) i(Vsm) i(Vrm) v(d) v(ota)
 .endc
 .end

@@ -9,7 +9,7 @@ Cpd pd pdk 150f
 * 200 uA pp around iavg, 100 ps edges, sent twice
 .include pam4_o4.inc
 
-Nfront vdd 0 pd outp outn rx_model
+Nfront vdd 0 pd pdk outp outn rx_model c_pd=150f
 Cop outp 0 100f
 Con outn 0 100f
 

@@ -60,7 +60,7 @@ op
 print v(pa_inp) v(pa_inn) v(outp) v(outn) i(vdd) > postamp_op.txt
 ac dec 40 1e6 20e9
 write postamp_ac.raw v(pa_inp) v(pa_inn) v(outp) v(outn)
-dc Vd -0.4 0.4 0.0025
+dc Vd -0.8 0.8 0.005
 write postamp_dc.raw v(pa_inp) v(pa_inn) v(outp) v(outn)
 .endc
 .end

@@ -76,7 +76,7 @@ ac dec 40 1e6 20e9
 write tia_zout.raw v(tap_m) v(tap_r)
 * static transfer against an input current with no sink to follow it
 alter Itest ac = 0
-dc Ipd -300u 300u 10u
+dc Ipd -600u 600u 10u
 write tia_dc.raw v(tap_m) v(tap_r)
 .endc
 .end
