@@ -231,11 +231,11 @@ plots:
 	  $(if $(SOURCE),--model-source "$(SOURCE)")
 
 # the model's cards at each corner from the last `signoff run signoff/tia.toml`,
-# for the datasheet; SOURCE names that run
+# into model/cards for users and into the datasheet's table; SOURCE names that run
 model-cards:
 	@test -n "$(SOURCE)" || { echo "model-cards: give SOURCE, the run that made build/signoff/tia" >&2; exit 2; }
 	$(PYTHON) benches/records/model_cards.py build/signoff/tia/spec/model --source "$(SOURCE)" \
-	  --out doc/records/model_cards.rst
+	  --out doc/records/model_cards.rst --cards model/cards
 
 # Long records on the behavioural model: a card per corner from the model
 # bench, then the PRBS13Q eye and the linearity sweep on each card, one ngspice

@@ -282,7 +282,7 @@ def distortion_rise(frequency, f_hd, f_hd_top):
     return (1 + s / (2 * np.pi * f_hd)) / (1 + s / (2 * np.pi * f_hd_top))
 
 
-def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post):
+def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post, weight=None):
     """f_hd and f_hd_top from the output's HD2 at several frequencies.
 
     k2_tia is the TIA's even term referred to its input current, k2_post the
@@ -300,8 +300,10 @@ def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post):
         even = k2_tia * distortion_rise(2 * frequency, f_hd, f_top) + k2_post
         return static_hd2_db + 20 * np.log10(np.abs(even) / abs(k2_tia + k2_post))
 
+    weight = np.ones(len(frequency)) if weight is None else np.asarray(weight, float)
+
     def residual(values):
-        return predicted(values) - hd2_db
+        return weight * (predicted(values) - hd2_db)
 
     start = np.log([2 * np.max(frequency), 100 * np.max(frequency)])
     result = least_squares(residual, start, bounds=(np.log([1e6, 1e7]), np.log([1e12, 1e14])),
@@ -309,8 +311,10 @@ def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post):
     if not result.success:
         raise FitError(f"distortion: fit did not converge ({result.message})")
     f_hd, f_top = np.exp(result.x)
-    worst = float(np.max(np.abs(residual(result.x))))
-    return {"f_hd": float(f_hd), "f_hd_top": float(f_top), "worst_db": worst}
+    error = predicted(result.x) - hd2_db
+    worst = float(np.max(np.abs(error[weight == np.max(weight)])))
+    return {"f_hd": float(f_hd), "f_hd_top": float(f_top), "worst_db": worst,
+            "error_db": [float(value) for value in error]}
 
 
 # Offset loop's sink: a square-law device under its source resistance, with the
@@ -396,8 +400,11 @@ def fit_sink_noise(frequency, densities, transconductances, temperature=300.15, 
         floor, gamma, log_k, exponent = values
         return floor ** 2 * 1e-24 + thermal * gamma * g + np.exp(log_k) * g ** 2 / f ** exponent
 
+    # each point weighted by its share of the integral over log-spaced points
+    share = f / np.sum(powers * f, axis=1, keepdims=True)
+
     def residual(values):
-        return (np.log(model(values)) - np.log(powers)).ravel()
+        return ((model(values) - powers) * share).ravel()
 
     start = [1.0, 1.0, np.log(np.max(powers[:, 0] / g[:, 0] ** 2) * f[0] ** 2), 2.0]
     result = least_squares(residual, start, bounds=([0, 0, -200, 0.5], [100, 20, 200, 4]),
@@ -405,6 +412,8 @@ def fit_sink_noise(frequency, densities, transconductances, temperature=300.15, 
     if not result.success:
         raise FitError(f"sink noise: fit did not converge ({result.message})")
     floor, gamma, log_k, exponent = result.x
-    worst = float(np.max(np.abs(np.sqrt(model(result.x) / powers) - 1)))
+    # the error of the integrated noise, the figure that the model is held to
+    worst = float(np.max(np.abs(np.sqrt(np.sum(model(result.x) * f, axis=1)
+                                        / np.sum(powers * f, axis=1)) - 1)))
     return {"in_sink0": float(floor * 1e-12), "gamma_s": float(gamma), "k_gate": float(np.exp(log_k)),
             "a_gate": float(exponent), "worst": worst}

@@ -37,10 +37,12 @@ OUTPUT_LOAD = 100e-15
 FIT_LIMIT = 0.25
 CURVE_LIMIT = 0.05
 SINK_LIMIT = 0.05
-# Worst error of the distortion fit's HD2. The transistors' HD2 dips near
-# 100 MHz, where the TIA's and the post-amplifier's even terms cancel, and one
-# zero cannot follow the dip: at tt the fit reads 4.4 dB high there.
-DISTORTION_LIMIT_DB = 6.0
+# The distortion fit leans on 300 and 600 MHz, and its worst HD2 error there
+# is held to DISTORTION_LIMIT_DB. Near 100 MHz the transistors' HD2 dips, where
+# the TIA's and the post-amplifier's even terms cancel, and one zero cannot
+# follow the dip, so the model reads high there.
+HD_WEIGHTS = (0.2, 0.2, 1.0, 1.0)
+DISTORTION_LIMIT_DB = 3.0
 # The TIA's static curve is fitted to 500 uA each side, the widest swing of
 # the linearity sweep (1 mA pp); at ss_hot the taps fold back past -450 uA,
 # which a monotonic curve cannot follow.
@@ -344,7 +346,7 @@ def parameters(tia, postamp, coil, loop):
 
     static_hd2, _ = fit.harmonics_db(chain, HD_AMPLITUDE)
     rise = fit.fit_distortion(HD_FREQUENCIES, tia["harmonics"][:, 0], static_hd2, tia_curve["k2"],
-                              post_curve["k2"] * tia_curve["a0"])
+                              post_curve["k2"] * tia_curve["a0"], HD_WEIGHTS)
     if rise["worst_db"] > DISTORTION_LIMIT_DB:
         raise BenchError(f"distortion fit misses the output's HD2 by {rise['worst_db']:.1f} dB "
                          f"(at most {DISTORTION_LIMIT_DB:g} dB)")
@@ -443,7 +445,10 @@ def compared_runs(folder, prefix):
         figures.update(measure.ac_figures(np.real(ac["frequency"]), ac["v(outp)"] - ac["v(outn)"]))
 
     run_deck(folder, f"{prefix}_step.sp", {}, [f"{prefix}_step.raw"])
-    figures.update(settling(*differential(load(folder, f"{prefix}_step.raw")), prefix))
+    # the model's run is five times the transistors' longest settling; an
+    # unsettled model gives that length, which its row then misses
+    figures.update(settling(*differential(load(folder, f"{prefix}_step.raw")), prefix,
+                            bounded=prefix == "model"))
 
     run_deck(folder, f"{prefix}_thd_600.sp", {}, [f"{prefix}_thd_600.raw"])
     figures["thd_600_dbc"] = measure.thd_dbc(*differential(load(folder, f"{prefix}_thd_600.raw")),
@@ -459,8 +464,12 @@ def compared_runs(folder, prefix):
     return figures
 
 
-def settling(time, signal, name):
-    """Time from the step until the output stays within SETTLE_BAND of its level before it."""
+def settling(time, signal, name, bounded=False):
+    """Time from the step until the output stays within SETTLE_BAND of its level before it.
+
+    A run that ends unsettled stops the bench, unless bounded: then the figure
+    is the run's length after the step, a lower bound, and settled reads 0.
+    """
     before = signal[time < STEP_AT]
     if len(before) == 0 or time[-1] < STEP_AT + 5e-6:
         raise BenchError(f"{name} step run is too short")
@@ -470,11 +479,14 @@ def settling(time, signal, name):
         raise BenchError(f"{name} step run: the output never left its level, no step was seen")
     settled = time[outside[-1]]
     if settled > time[-1] - 1e-6:
-        raise BenchError(f"{name} step run: the offset loop has not settled "
-                         f"{1e6 * (time[-1] - STEP_AT):g} us after a 500 uA step "
-                         f"({1e3 * (signal[-1] - level):.0f} mV off)")
+        if not bounded:
+            raise BenchError(f"{name} step run: the offset loop has not settled "
+                             f"{1e6 * (time[-1] - STEP_AT):g} us after a 500 uA step "
+                             f"({1e3 * (signal[-1] - level):.0f} mV off)")
+        return {"step_settle_us": (time[-1] - STEP_AT) * 1e6,
+                "step_offset_mv": (signal[-1] - level) * 1e3, "step_settled": 0}
     return {"step_settle_us": (settled - STEP_AT) * 1e6,
-            "step_offset_mv": (signal[-1] - level) * 1e3}
+            "step_offset_mv": (signal[-1] - level) * 1e3, "step_settled": 1}
 
 
 # Bench
@@ -541,6 +553,7 @@ def bench(folder, header, netlist, vdd, osdi=OSDI):
         ("step_error_pct", relative("step_settle_us")),
         ("model_step_settle_us", model["step_settle_us"]),
         ("transistor_step_settle_us", real["step_settle_us"]),
+        ("model_step_settled", model["step_settled"]),
         ("model_step_offset_mv", model["step_offset_mv"]),
         ("transistor_step_offset_mv", real["step_offset_mv"]),
         ("thd_600_error_db", abs(model["thd_600_dbc"] - real["thd_600_dbc"])),

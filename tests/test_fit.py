@@ -64,28 +64,94 @@ def test_integrated_white_noise():
         8e-12 * np.sqrt(1e9 - 1e6), rel=1e-6)
 
 
-def test_compression_gives_back_gain_saturation_and_even_term():
-    drive = np.linspace(-0.4, 0.4, 321)
-    known = {"a0": 2.1, "v_sat": 0.9, "b2": 0.05}
-    found = fit.fit_compression(drive, fit.compression(drive, **known) + 0.01, limit=0.4)
-    close(found, known)
+STATIC = ("a0", "k2", "x_bend", "v_hi", "v_lo", "m")
+
+
+def test_static_curve_gives_back_gain_bend_even_term_and_clip():
+    drive = np.linspace(-0.8, 0.8, 321)
+    known = {"a0": 2.1, "k2": -0.02, "x_bend": 0.5, "v_hi": 0.64, "v_lo": 0.70, "m": 9.8}
+    found = fit.fit_static_curve(drive, fit.static_curve(drive, **known) + 0.01)
+    close(found, known, 1e-3)
     assert found["worst"] < 1e-6
 
 
-def test_compression_is_fitted_near_the_signal_only():
-    # a curve that bends hard beyond the limit leaves the fit within it alone
-    drive = np.linspace(-0.4, 0.4, 321)
-    curve = fit.compression(drive, 2.1, 0.9, 0.0)
-    curve[np.abs(drive) > 0.2] *= 0.5
-    found = fit.fit_compression(drive, curve, limit=0.2)
-    assert found["a0"] == pytest.approx(2.1, rel=0.02)
-    assert found["v_sat"] == pytest.approx(0.9, rel=0.02)
+def test_static_curve_is_fitted_within_its_span_only():
+    # a fold past the span leaves the fit within it alone
+    drive = np.linspace(-600e-6, 600e-6, 121)
+    known = {"a0": 1000.0, "k2": 90.0, "x_bend": 1e-3, "v_hi": 0.42, "v_lo": 0.37, "m": 14.0}
+    curve = fit.static_curve(drive, **known)
+    curve[drive < -520e-6] = 0.0
+    found = fit.fit_static_curve(drive, curve, limit=500e-6)
+    close(found, known, 1e-3)
 
 
-def test_compression_refuses_a_falling_transfer():
+def test_static_curve_refuses_a_falling_transfer():
     drive = np.linspace(-0.4, 0.4, 161)
     with pytest.raises(fit.FitError):
-        fit.fit_compression(drive, -drive, limit=0.4)
+        fit.fit_static_curve(drive, -drive)
+
+
+def test_harmonics_of_a_square_term():
+    # x + 0.1 x^2 at amplitude 1: HD2 is 0.05, -26.0 dB, and no HD3
+    hd2, hd3 = fit.harmonics_db(lambda x: x + 0.1 * x ** 2, 1.0)
+    assert hd2 == pytest.approx(20 * np.log10(0.05), abs=1e-6)
+    assert hd3 < -200
+
+
+def test_distortion_gives_back_its_zero_and_pole():
+    sweep = np.array([30e6, 100e6, 300e6, 600e6])
+    k2_tia, k2_post = 48.0, -16.0
+    rise = fit.distortion_rise(2 * sweep, 500e6, 20e9)
+    hd2 = -56.0 + 20 * np.log10(np.abs(k2_tia * rise + k2_post) / (k2_tia + k2_post))
+    found = fit.fit_distortion(sweep, hd2, -56.0, k2_tia, k2_post)
+    assert found["f_hd"] == pytest.approx(500e6, rel=1e-3)
+    assert found["f_hd_top"] == pytest.approx(20e9, rel=1e-2)
+    assert found["worst_db"] < 1e-6
+
+
+def test_distortion_error_is_judged_on_the_heaviest_points():
+    sweep = np.array([30e6, 100e6, 300e6, 600e6])
+    rise = fit.distortion_rise(2 * sweep, 500e6, 20e9)
+    hd2 = -56.0 + 20 * np.log10(np.abs(48.0 * rise - 16.0) / 32.0)
+    hd2[1] -= 10
+    found = fit.fit_distortion(sweep, hd2, -56.0, 48.0, -16.0, weight=(0.01, 0.01, 1, 1))
+    assert found["worst_db"] < 0.2
+    assert found["error_db"][1] > 9
+
+
+def test_sink_gives_back_its_square_law_and_ceiling():
+    gate = np.linspace(0.55, 1.8, 126)
+    known = {"vth": 0.6, "beta": 16e-3, "r_s": 530.0, "n": 1.25, "i_top": 1.3e-3, "m_top": 6.6}
+    current = fit.sink_current(gate, *[known[name] for name in fit.SINK])
+    found = fit.fit_sink(gate, current)
+    close(found, known, 1e-3)
+    assert found["worst"] < 1e-6
+
+
+def test_sink_transconductance_is_the_slope():
+    known = {"vth": 0.6, "beta": 16e-3, "r_s": 530.0, "n": 1.25, "i_top": 1.3e-3, "m_top": 6.6}
+    values = [known[name] for name in fit.SINK]
+    slope = (fit.sink_current(0.9001, *values) - fit.sink_current(0.8999, *values)) / 2e-4
+    assert fit.sink_transconductance(0.9, known) == pytest.approx(slope, rel=1e-6)
+
+
+def test_sink_noise_gives_back_its_terms():
+    sweep = np.logspace(6, 9, 61)
+    thermal = 4 * 1.380649e-23 * 300.15
+    known = {"in_sink0": 2e-12, "gamma_s": 1.5, "k_gate": 3e-6, "a_gate": 1.6}
+    conductances = [0.45e-3, 1.15e-3, 1.28e-3]
+    densities = [np.sqrt(known["in_sink0"] ** 2 + thermal * known["gamma_s"] * g
+                         + known["k_gate"] * g ** 2 / sweep ** known["a_gate"])
+                 for g in conductances]
+    found = fit.fit_sink_noise(sweep, densities, conductances)
+    close(found, known, 1e-3)
+    assert found["worst"] < 1e-6
+
+
+def test_sink_noise_refuses_a_different_sweep():
+    sweep = np.logspace(6, 9, 61)
+    with pytest.raises(fit.FitError):
+        fit.fit_sink_noise(sweep, [np.full(61, 5e-12), np.full(60, 5e-12)], [0.4e-3, 1e-3])
 
 
 def test_integrator_keeps_its_sign():

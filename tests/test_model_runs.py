@@ -79,30 +79,30 @@ def slipped(text, old, new):
 
 SLIPS = {
     # the sink pulls the wrong way, so the offset loop has positive feedback
-    "loop_sign": ("I(pd, vss) <+ g_sink * V(gate);", "I(pd, vss) <+ -g_sink * V(gate);"),
-    # the half circuit's factor taken twice, so the pair sees a quarter of the
-    # tap difference: 6 dB of transimpedance lost
-    "half_gain": ("drive = i_max * tanh(gm * v_tap / (2 * i_max))",
-                  "drive = i_max * tanh(gm * v_tap / (4 * i_max))"),
+    "loop_sign": ("I(pd, vss) <+ i_sink - i_sink0;", "I(pd, vss) <+ i_sink0 - i_sink;"),
+    # the half circuit's factor taken twice, so each side's drive is a quarter
+    # of gm: 6 dB of transimpedance lost
+    "half_gain": ("y_pa = gm / 2 * v_bend_pa", "y_pa = gm / 4 * v_bend_pa"),
 }
 
 
 @pytest.mark.parametrize("slip", sorted(SLIPS))
 def test_model_slip_fails_the_bench(tmp_path, slip):
     source = (ROOT / "model" / "rx_frontend.va").read_text()
-    reference = model.model_runs(compile_model(source, tmp_path / "reference"))
-    try:
-        figures = model.model_runs(compile_model(slipped(source, *SLIPS[slip]), tmp_path / "slip"))
-    except model.BenchError as error:
-        # only the reversed loop may stop the bench, and only at its step run
-        assert slip == "loop_sign" and "has not settled" in str(error), str(error)
-        return
+    reference = model.compared_runs(compile_model(source, tmp_path / "reference"), "model")
+    figures = model.compared_runs(compile_model(slipped(source, *SLIPS[slip]), tmp_path / "slip"),
+                                  "model")
 
-    # The reference model stands in for the transistors that it matches. The sign
-    # slip must stop the bench (its step run never settles); the gain slip must
-    # leave the transimpedance more than the 0.5 dB of the model_gain row off.
-    assert slip != "loop_sign", "a reversed loop ran through the bench"
-    assert abs(figures["zt_dbohm"] - reference["zt_dbohm"]) > 0.5
+    # The reference model stands in for the transistors that it matches. The
+    # sign slip must leave the step unsettled (its figure is then the run's
+    # length, past the model_step row's 20 %); the gain slip must leave the
+    # transimpedance more than the 0.5 dB of the model_gain row off.
+    assert reference["step_settled"] == 1
+    if slip == "loop_sign":
+        assert figures["step_settled"] == 0
+        assert figures["step_settle_us"] > 1.2 * reference["step_settle_us"]
+    else:
+        assert abs(figures["zt_dbohm"] - reference["zt_dbohm"]) > 0.5
 
 
 # Output load

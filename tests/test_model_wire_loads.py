@@ -17,6 +17,7 @@ ESTIMATE = re.compile(r"^(Cw_\w+)\s+\S+\s+\S+\s+(\S+)\s*$", re.I)
 # TIA's input side biased but cut from it, so the sink's route plays no part
 DECKS = {
     "benches/model/tia.sp": set(),
+    "benches/model/tia_hd.sp": set(),
     "benches/model/postamp.sp": {"Cw_sink"},
 }
 # the coil run holds only the coils, each with its own route
