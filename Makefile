@@ -239,7 +239,7 @@ model-cards:
 
 # Long records on the behavioural model: a card per corner from the model
 # bench, then the PRBS13Q eye and the linearity sweep on each card, one ngspice
-# run at a time, and the transistors' THD row beside them.
+# run at a time, and three transistor points of the sweep beside them.
 MODEL_CORNERS = tt ss_hot ss_cold ff_cold
 MODEL_RECORDS = $(PYTHON) benches/records/model_records.py
 MODEL_CARDS = build/records/model/cards/spec/model
@@ -252,6 +252,9 @@ model-records: build
 	  --corner $(call listed,$(MODEL_CORNERS)) -j $(RECORD_JOBS) --out build/records/model/cards)
 	@$(call logged,build/records/model/thd.log,$(SIGNOFF) sim signoff/tia.toml thd \
 	  --corner $(call listed,$(MODEL_CORNERS)) -j $(RECORD_JOBS) --out build/records/model/thd)
+	@$(call logged,build/records/model/thd_points.log,$(SIGNOFF) sim benches/records/model_records.toml \
+	  thd_points --corner $(call listed,$(MODEL_CORNERS)) --at iavg=500u --at ipp=500u$(comma)1000u \
+	  -j $(RECORD_JOBS) --out build/records/model/thd_points)
 	@$(call logged,build/records/model/eye.log,$(MODEL_RECORDS) eye --cards $(MODEL_CARDS) \
 	  --corners $(MODEL_CORNERS) --out build/records/model_eye)
 	@$(call logged,build/records/model/linearity.log,$(MODEL_RECORDS) linearity --cards $(MODEL_CARDS) \

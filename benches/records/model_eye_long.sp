@@ -10,7 +10,7 @@ Cpd pd pdk 150f
 * symbols, then its 8191 symbols once, written into the run folder by pamtia.pam4
 .include prbs13q.inc
 
-Nfront vdd 0 pd outp outn rx_model
+Nfront vdd 0 pd pdk outp outn rx_model c_pd=150f
 Cop outp 0 100f
 Con outn 0 100f
 

@@ -8,7 +8,7 @@ Vpdk pdk 0 {vdd}
 Ipd pdk pd dc {iavg} sin({iavg} {ipp/2} 100e6)
 Cpd pd pdk 150f
 
-Nfront vdd 0 pd outp outn rx_model
+Nfront vdd 0 pd pdk outp outn rx_model c_pd=150f
 Cop outp 0 100f
 Con outn 0 100f
 

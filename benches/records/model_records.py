@@ -34,10 +34,16 @@ CURRENTS_UA = (0, 125, 250, 375, 500)
 REFERENCE_UA_PP = 50
 BELOW_ZERO = "not run: the trough would take the photocurrent below zero"
 
-# transistor THD row, from the thd bench of signoff/tia.toml
-THD_AMPLITUDE_UA_PP = 200
-THD_IAVG_UA = 250
-THD_CONDITION = "iavg=0.00025"
+# Transistor points on the sweep at each corner, extracted core: the thd row's
+# bench of signoff/tia.toml, and thd_points of benches/records/model_records.toml
+# at 500 uA, its top included. A model point more than DISAGREE_DB off is
+# written down beside it.
+TRANSISTOR_POINTS = (
+    (250, 200, "thd.log", "thd", "iavg=0.00025"),
+    (500, 500, "thd_points.log", "thd_points", "iavg=500u ipp=500u"),
+    (500, 1000, "thd_points.log", "thd_points", "iavg=500u ipp=1000u"),
+)
+DISAGREE_DB = 3.0
 
 
 class RunError(RuntimeError):
@@ -255,7 +261,6 @@ def eye_tables(records, corners, command, doc):
 
 def linearity_tables(records, corners, command, doc):
     line_log = Log(records / "model" / "linearity.log")
-    thd_log = Log(records / "model" / "thd.log")
     points = read_csv(records / "model_linearity" / "points.csv")
     found = {(row["corner"], int(row["iavg_ua"]), int(row["amplitude_ua_pp"])): row
              for row in points}
@@ -287,23 +292,37 @@ def linearity_tables(records, corners, command, doc):
         writer.writerows(records_out)
 
     transistor = []
+    logs = {name: Log(records / "model" / name) for name in {point[2] for point in TRANSISTOR_POINTS}}
     for corner in corners:
-        figure = thd_log.figure("thd", corner, "thd_dbc", THD_CONDITION)
-        transistor.append({"corner": corner, "amplitude_ua_pp": THD_AMPLITUDE_UA_PP,
-                           "iavg_ua": THD_IAVG_UA,
-                           "thd_dbc": f"{float(figure):.3f}" if figure else "",
-                           "source": "extracted core",
-                           "status": "run" if figure else "failed: no figure in the log"})
+        for iavg, amplitude, log, bench, condition in TRANSISTOR_POINTS:
+            figure = logs[log].figure(bench, corner, "thd_dbc", condition)
+            model = found.get((corner, iavg, amplitude))
+            record = {"corner": corner, "amplitude_ua_pp": amplitude, "iavg_ua": iavg,
+                      "thd_dbc": f"{float(figure):.3f}" if figure else "",
+                      "model_thd_dbc": "", "difference_db": "", "source": "extracted core",
+                      "status": "run" if figure else "failed: no figure in the log", "note": ""}
+            if model and model["status"] == "run":
+                record["model_thd_dbc"] = f"{float(model['thd_dbc']):.3f}"
+                if figure:
+                    difference = float(model["thd_dbc"]) - float(figure)
+                    record["difference_db"] = f"{difference:.2f}"
+                    if abs(difference) > DISAGREE_DB:
+                        record["note"] = (f"the model is {abs(difference):.1f} dB "
+                                            f"{'above' if difference > 0 else 'below'} the "
+                                            f"transistors, more than {DISAGREE_DB:g} dB")
+            transistor.append(record)
     with open(doc / "transistor_thd.csv", "w", newline="") as handle:
         handle.write("# " + header_line("", command).strip() + "\n")
         writer = csv.DictWriter(handle, fieldnames=["corner", "amplitude_ua_pp", "iavg_ua",
-                                                    "thd_dbc", "source", "status"],
+                                                    "thd_dbc", "model_thd_dbc", "difference_db",
+                                                    "source", "status", "note"],
                                 lineterminator="\n")
         writer.writeheader()
         writer.writerows(transistor)
 
     text = [header_line("..", command) + "\n\n",
-            f"Made by ``{command}`` on commit {commit()}. ", runs_text([line_log, thd_log])]
+            f"Made by ``{command}`` on commit {commit()}. ",
+            runs_text([line_log] + [logs[name] for name in sorted(logs)])]
     by_point = {(row["corner"], row["iavg_ua"], row["amplitude_ua_pp"]): row
                 for row in records_out}
     for title, name, digits in (("THD of the model at 100 MHz (dBc)", "thd_dbc", 1),
@@ -337,12 +356,14 @@ def linearity_tables(records, corners, command, doc):
                 "zero:\n\n" + literal(lines))
     text.append(failures_text(records_out, lambda row: (
         f"{row['corner']}, {row['iavg_ua']} uA, {row['amplitude_ua_pp']} uA pp")))
-    cells = [[row["corner"], row["thd_dbc"] or "failed",
-              by_point[row["corner"], THD_IAVG_UA, THD_AMPLITUDE_UA_PP]["thd_dbc"] or "failed"]
+    cells = [[row["corner"], row["iavg_ua"], row["amplitude_ua_pp"], row["thd_dbc"] or "failed",
+              row["model_thd_dbc"] or "failed", row["difference_db"],
+              row["note"] if row["status"] == "run" else row["status"]]
              for row in transistor]
-    text.append("THD at 200 uA pp around 250 uA, transistors (extracted core, the thd bench) "
-                "against the model\n\n")
-    text.append(table(["Corner", "Transistors (dBc)", "Model (dBc)"], cells))
+    text.append("THD at 100 MHz, transistors (extracted core) against the model, three points "
+                "of the sweep at each corner\n\n")
+    text.append(table(["Corner", "iavg (uA)", "Amplitude (uA pp)", "Transistors (dBc)",
+                       "Model (dBc)", "Model - transistors (dB)", "Note"], cells))
     (doc / "model_linearity.rst").write_text("".join(text))
 
 
