@@ -42,9 +42,13 @@ layout: $(GDS)
 $(GDS): layout/tia_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null
 
-# the committed layout picture in doc/
+# the committed layout picture in doc/: the layout from KLayout, then its
+# title, scale bar, legend and pin names, naming the commit it was built on
 picture: $(GDS)
-	$(KLAYOUT_PYTHON) doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py render --gds $(GDS) --out build/picture
+	$(PYTHON) doc/plot_layout.py draw --render build/picture --out doc/tia_core_layout.png \
+	  --source "$(GDS) from layout/tia_core.tcl on commit $$(git rev-parse --short=7 HEAD)$$(git diff \
+	  --quiet HEAD -- layout || echo ' with uncommitted changes')"
 
 # refresh the committed copies after a change to a generator
 views: build
@@ -183,6 +187,8 @@ pd-range: build
 DATASHEET = benches/records/datasheet.toml
 DATASHEET_RUNS = build/datasheet
 CORNERS = tt,ss_hot,ss_cold,ff_cold
+# swing at 200 uA pp against the average; the thd run gives 250 uA
+SWING_IAVG = 100u 175u 325u 400u 500u
 datasheet_sim = $(call logged,$(DATASHEET_RUNS)/$(1).log,$(SIGNOFF) sim $(DATASHEET) $(2) -j 2 \
 	--out $(DATASHEET_RUNS)/$(1))
 
@@ -194,17 +200,29 @@ datasheet-runs: build
 	@$(call datasheet_sim,noise,noise_spectrum --corner tt$(comma)ss_hot)
 	@$(call datasheet_sim,eye_tt,eye_tt --corner tt)
 	@$(call datasheet_sim,thd,thd --corner $(CORNERS))
-	@$(call datasheet_sim,coil,coil --corner tt)
+	@$(call datasheet_sim,coil,coil --corner tt --at temp=27$(comma)100)
 	@$(call datasheet_sim,levels,levels --corner $(CORNERS) --at iavg=0$(comma)250u$(comma)500u)
 	@$(call datasheet_sim,power,power --corner $(CORNERS))
 	@$(call datasheet_sim,psrr,psrr --corner $(CORNERS) --at iavg=0$(comma)500u --samples 0)
 	@$(call datasheet_sim,cathode,cathode --corner $(CORNERS) --at iavg=0$(comma)500u --samples 0)
+	@$(call datasheet_sim,group_delay,group_delay --corner $(CORNERS) --at iavg=0$(comma)500u)
+	@$(call datasheet_sim,zout,zout --corner $(CORNERS) --at iavg=0$(comma)500u)
+	@$(call datasheet_sim,low_cutoff,low_cutoff --corner $(CORNERS) --at iavg=0$(comma)500u)
+	@$(call datasheet_sim,step,step --corner $(CORNERS))
+	@$(call datasheet_sim,swing,thd --corner $(CORNERS) --at iavg=$(call listed,$(SWING_IAVG)))
+	@# the model's cards, AC and step at each corner, and its PRBS13Q eye on those cards
+	@$(call datasheet_sim,model,model --corner $(CORNERS))
+	@$(call logged,$(DATASHEET_RUNS)/model_eye.log,$(MODEL_RECORDS) eye \
+	  --cards $(DATASHEET_RUNS)/model/spec/model --corners $(subst $(comma),$(space),$(CORNERS)) \
+	  --out $(DATASHEET_RUNS)/model_eye)
 
-# The model's curves come from build/signoff/tia and build/records/model_eye;
-# SOURCE, if given, names the signoff run in the PNG.
+# The model's curves come from the datasheet runs. MODEL_RUNS (a spec/model
+# folder of the model bench) and MODEL_EYE (build/records/model_eye of make
+# model-records) replace them; SOURCE names the run that made MODEL_RUNS.
 plots:
 	$(PYTHON) doc/plot_datasheet.py --runs $(DATASHEET_RUNS) --out doc/plots \
-	  $(if $(SOURCE),--model-source "$(SOURCE)")
+	  $(if $(MODEL_RUNS),--model-runs $(MODEL_RUNS)) $(if $(SOURCE),--model-source "$(SOURCE)") \
+	  $(if $(MODEL_EYE),--model-eye $(MODEL_EYE))
 
 # the model's cards at each corner from the last `signoff run signoff/tia.toml`,
 # for the datasheet; SOURCE names that run

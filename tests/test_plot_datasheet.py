@@ -313,3 +313,47 @@ def test_supply_short_sweep_fails(tmp_path):
                      "v(outn)": -response / 2})
     with pytest.raises(PlotError, match="the sweep runs from"):
         plot_datasheet.plot_supply(runs, tmp_path, "a test")
+
+
+# Curve runs from a synthetic set: a pole at 2 GHz behind 65 dBohm
+
+CURVE_FREQUENCY = np.logspace(6, math.log10(3e9), 349)
+
+
+def write_group_delay_run(folder, printed_shift=0.0):
+    lines = ["$ signoff sim x group_delay"]
+    for corner in plot_datasheet.CORNERS:
+        for iavg in plot_datasheet.CURVE_IAVG.values():
+            response = 1778 / (1 + 1j * CURVE_FREQUENCY / 2e9)
+            case = folder / "group_delay" / "spec" / "group_delay" / f"{corner}_iavg_{iavg}"
+            case.mkdir(parents=True)
+            write_ascii_raw(case / "group_delay.raw", "AC Analysis",
+                            {"frequency": CURVE_FREQUENCY + 0j, "v(outp)": response / 2,
+                             "v(outn)": -response / 2})
+            figures = plot_datasheet.curves.delay_figures(CURVE_FREQUENCY, response)
+            lines.append(f"group_delay {corner} iavg={iavg}: " + ", ".join(
+                f"{name}={value + printed_shift:.5g}" for name, value in figures.items()))
+    lines.append("exit status 0 after 9 s")
+    (folder / "group_delay.log").write_text("\n".join(lines) + "\n")
+    return plot_datasheet.Run(folder, "group_delay")
+
+
+def test_group_delay_plot_names_its_run(tmp_path):
+    run = write_group_delay_run(tmp_path)
+    plot_datasheet.plot_group_delay(run, tmp_path, "make datasheet-runs on commit 1234567")
+    with Image.open(tmp_path / "group_delay.png") as image:
+        assert "make datasheet-runs on commit 1234567" in image.info["Description"]
+
+
+def test_group_delay_against_another_log_fails(tmp_path):
+    run = write_group_delay_run(tmp_path, printed_shift=0.5)
+    with pytest.raises(PlotError, match="gd_var_ps at tt, 0 uA"):
+        plot_datasheet.group_delays(run)
+
+
+def test_model_curves_left_out_with_a_note(tmp_path, capsys):
+    (tmp_path / "tt").mkdir()
+    assert plot_datasheet.model_plots(tmp_path, "model_step.raw", "the step plot") == {}
+    assert "no model_step.raw in" in capsys.readouterr().out
+    assert plot_datasheet.model_plots(None, "model_step.raw", "the step plot") == {}
+    assert "no model run" in capsys.readouterr().out
