@@ -372,8 +372,8 @@ that drive vdd or the photodiode's cathode with 1 V AC. The failing cases
 quote its numbers. Findings 17 to 20 (the core's ground current, coil pins
 through single vias, feedback closed outside the core, unequal wiring at in
 and ref) are taken up when the whole block is drawn, and findings 21 to 25
-(the model off its fitting point and the README's schematic column) with the
-model's second version. The readings below hold the rest. Figures marked
+(the model off its fitting point and the README's schematic column) in the
+eighth reading. The readings below hold the rest. Figures marked
 run A come from ``signoff run signoff/tia.toml`` on commit 3bb9224 (SIGNOFF
 PASS), and those marked run B from ``signoff run signoff/core.toml`` on the
 same commit (SIGNOFF PASS).
@@ -456,8 +456,7 @@ same commit (SIGNOFF PASS).
      - moderate
      - The README's quick start, pin table and instance deck
        (benches/instance.sp), which names libs.tech/combined. Committed
-       model cards with their generator are taken up with the model's
-       second version.
+       model cards with their generator are in the eighth reading.
      - tests/test_instance_deck.py runs the deck alone in a copy, as a user
        runs it, and checks its common mode and transimpedance.
 
@@ -527,3 +526,89 @@ shaped the fixes of the sixth reading.
        area is known once the blocks are drawn.
      - tests/test_drawable_sizes.py reads the three netlists, with a case
        of undrawable devices in tests/cases.
+
+Eighth reading: the model off its fitting point
+-----------------------------------------------
+
+The same review of the first version as built compared the first model with
+the transistors on stimuli that it was not fitted on (findings 21 to 24),
+found that the README's schematic column could not be repeated (finding 25),
+and asked for committed model cards (the rest of finding 28). Figures marked
+run A come from ``signoff run signoff/tia.toml`` on commit 49ad329 (SIGNOFF
+PASS, five planted faults caught), and run D from ``make model-records`` on
+the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The model's offset loop settled 2.4 to 2.7 times too slowly after a
+       0 to 500 uA step (7.64 against 2.82 us at tt), and at 1 mA at
+       ss_hot it settled where the transistors' loop runs out.
+     - serious
+     - The sink's current against its gate voltage from the offset loop's
+       DC sweep past its ceiling (a square law under its source
+       resistance, clipped as the device leaves saturation), so its
+       transconductance follows the current, and the integrator held
+       between the OTA's rails (design note "The planted sink fault stopped
+       the model bench instead of failing its row").
+     - Own row model_step, 1.5 % at worst (ss_hot, 3.91 against 3.97 us,
+       run A). Planted fault sink_at_pedestal, the first model's sink,
+       162 to 1336 % off, fails the row (run A's faults check).
+   * - 22
+     - The model's distortion did not rise with frequency: at 600 MHz and
+       ss_hot, -47.4 against -34.7 dBc.
+     - serious
+     - The TIA's bend, whose distortion rises by (1 + s/ω_hd) / (1 +
+       s/ω_hd_top), fitted from the output's HD2 of block runs at 30, 100,
+       300 and 600 MHz with the post-amplifier's even term beside it (design
+       note "Model distortion fitted at the TIA's taps missed the output at
+       600 MHz").
+     - Own row model_thd_600, 0.89 dB at worst (tt, run A); at ss_hot
+       -34.1 against -34.2 dBc.
+   * - 23
+     - The model's compression was extrapolated past its fit: at 1 mA pp
+       around 500 uA and ss_hot, THD -23.1 against -15.7 dBc.
+     - serious
+     - Static curves fitted over the whole sweep, a tanh bend with an even
+       term and a clip on each side, the post-amplifier's tail limit
+       included (design notes "The TIA's static curve folds back at ss_hot"
+       and "The second model's post-amplifier gave twice its gain").
+     - Own row model_thd_large, 1.00 dB at worst (ss_hot, run A). Run D:
+       three transistor points of the linearity sweep at each corner; at
+       500 and 1000 uA pp the model lies within 1.0 dB, and at 200 uA pp
+       around 250 uA it is 1.1 to 3.8 dB pessimistic, more than 3 dB at
+       ss_hot and ss_cold, noted in the record.
+   * - 24
+     - The model's noise ignored the photocurrent: at 250 uA, 255.4 against
+       298.0 nA (tt).
+     - serious
+     - The sinks' noise from .noise of the offset loop at 0, 250 and
+       500 uA, as a white floor, channel noise and the gate's noise, each
+       following the sink's transconductance at its current; the
+       photodiode's capacitance an instance parameter, c_pd, of the en
+       term (design note "Model noise under light 4.6 % low at ss_hot").
+     - Own row model_noise_light, 2.8 % at worst (ss_hot, run A); at tt
+       300.3 against 300.5 nA.
+   * - 25
+     - The README's schematic column could not be repeated.
+     - moderate
+     - ``make schematic-rows`` puts tia_core's wire-load estimates back in a
+       copy of its schematic and runs the transimpedance, bandwidth,
+       peaking, noise and THD rows on it at the four corners.
+     - Its record on commit 3db6ce2 (run G of the datasheet), quoted in the
+       README.
+   * - 28
+     - Model cards existed only after a sign-off run.
+     - moderate
+     - The cards of run A committed in model/cards with their generator
+       (``make model-cards``), and a deck for users,
+       benches/model_instance.sp.
+     - tests/test_model_deck.py compiles the model and runs the deck from a
+       copy of the committed files.

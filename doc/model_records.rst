@@ -5,8 +5,9 @@ The Verilog-A model (model/rx_frontend.va) is cheap enough to run patterns and
 sweeps that would take too long on transistors. ``make model-records`` makes
 the model card at each locked corner with the model bench, runs a long PAM4
 eye and a linearity sweep on every card, and writes the tables below into
-doc/records/. CI does not run it. Its commands took 219 s together on 8 cores
-(their wall times are listed in the tables), 143 s of it the four long eyes.
+doc/records/. CI does not run it. Its commands took 1330 s together on 2
+cores (their wall times are listed in the tables), 594 s of it the model
+cards, whose model bench runs the transistors beside the model.
 
 The target runs these steps in turn:
 
@@ -18,7 +19,9 @@ model cards                      ``signoff sim signoff/tia.toml model`` at tt,
                                  leaves each corner's model.inc in
                                  build/records/model/cards/spec/model/CORNER/
 transistor THD                   ``signoff sim signoff/tia.toml thd`` at the same
-                                 corners (200 uA pp at 100 MHz around 250 uA)
+                                 corners (200 uA pp at 100 MHz around 250 uA), and
+                                 ``signoff sim benches/records/model_records.toml
+                                 thd_points`` at 500 and 1000 uA pp around 500 uA
 long eye                         benches/records/model_eye_long.sp at each corner
 linearity sweep                  benches/records/model_linearity.sp at each corner
                                  and point
@@ -32,7 +35,7 @@ files list the commands with their exit status and wall time. A point that
 fails is kept in the tables as failed, with its reason, and a missing log or
 result file stops the table script with an error.
 
-The figures here come from ``make model-records`` on commit 3bb9224, the
+The figures here come from ``make model-records`` on commit 49ad329, the
 commit of ``signoff run signoff/tia.toml`` in the datasheet (run A), whose
 model bench makes the same cards. Nothing failed.
 
@@ -60,12 +63,14 @@ interpolated on a scan of 1/256 UI.
 .. include:: records/model_eye.rst
 
 The long pattern closes the eyes further than the model bench's de Bruijn
-pattern does, to an eye ratio of 0.914 at tt against 0.966, and RLM comes out
-up to 0.004 lower than the bench's figure. The eyes are narrowest at ss_hot
-(0.823 UI), where the bandwidth is lowest, and lowest relative to the swing at
-ff_cold (ratio 0.880 against 0.948 on the bench's pattern), where the model
-peaks 1.17 dB. The three eyes of a corner differ by less than 0.002 UI in
-width.
+pattern does, to an eye ratio of 0.855 at tt against 0.965, and RLM comes
+out 0.005 to 0.008 lower than the bench's figure. The eyes are narrowest at
+ss_hot (0.814 UI), where the bandwidth is lowest, and lowest relative to the
+swing at ff_cold (ratio 0.812 against 0.938 on the bench's pattern), where
+the model peaks 1.18 dB. The three eyes of a corner differ by less than
+0.002 UI in width. The second model's eyes are closed further than the first
+model's were (0.914 at tt), because its TIA bends and its distortion rises
+with frequency, as the transistors' do.
 
 The raw record stays in build/records/model_eye/CORNER/model_eye_long.raw
 (vectors time, v(outp) and v(outn)) for the datasheet's plot of the long eye.
@@ -84,22 +89,26 @@ whose trough would take the photocurrent below zero is not physical and is
 not run. That leaves 21 points a corner and all of the 0 uA row out.
 
 The CSV files doc/records/model_linearity.csv (amplitude_ua_pp, iavg_ua,
-corner, thd_dbc, gain_compression_db) and doc/records/transistor_thd.csv (the
-THD row's four points on transistors, with the core extracted) are for the
-datasheet's plots. Both carry a last column, status, that says why a point has
-no figure.
+corner, thd_dbc, gain_compression_db) and doc/records/transistor_thd.csv
+(three points of the sweep at each corner on transistors, with the core
+extracted, beside the model's) are for the datasheet's plots. Both carry a
+status column that says why a point has no figure, and a model point more
+than 3 dB off the transistors is noted beside it.
 
 .. include:: records/model_linearity.rst
 
 The model's distortion hardly depends on the average photocurrent. Between
-125 and 500 uA its THD moves by at most 0.1 dB and its compression by less
-than 0.01 dB, because the model's offset loop takes the average out at the
-input, so both compressions see the signal alone. Any dependence of the real
-front end on the average current is therefore missing from the model. At the
-THD row's own point the model gives 1.5 dB (tt), 2.1 dB (ss_hot) and 2.0 dB
-(ss_cold) more distortion than the transistors, and 1.7 dB less at ff_cold, so
-the model is pessimistic about distortion at three corners and optimistic at
-ff_cold. Its THD rises by 6.6 to 8.1 dB from 50 to 100 uA pp, where the
-even-order terms lead, and by 10.0 to 11.2 dB from 500 to 1000 uA pp around
-500 uA, where the third order takes over. At 1 mA pp around 500 uA the gain has fallen by
-0.86 dB at ff_cold, 1.42 dB at tt, 1.90 dB at ss_hot and 2.63 dB at ss_cold.
+125 and 500 uA its THD at 200 uA pp moves by at most 0.04 dB, because the
+model's offset loop takes the average out at the input, so both static
+curves see the signal alone. At 500 and 1000 uA pp around 500 uA the
+model falls within 1.0 dB of the transistors at every corner. At 200 uA pp
+around 250 uA,
+the thd row's point, the model gives 1.1 to 3.8 dB more distortion than the
+transistors, more than 3 dB at ss_hot (3.8 dB) and ss_cold (3.6 dB): near
+100 MHz the transistors' HD2 dips where the TIA's and the post-amplifier's
+even terms cancel, and the model's rise does not follow the dip, so it is
+pessimistic there. Its THD rises by 6.6 to 7.3 dB from 50 to 100 uA pp,
+where the even-order terms lead, and by 13.8 to 15.6 dB from 500 to
+1000 uA pp around 500 uA, where the clips take over. At 1 mA pp around
+500 uA the gain has fallen by 1.32 dB at ff_cold, 2.31 dB at tt, 3.14 dB at
+ss_hot and 4.14 dB at ss_cold.

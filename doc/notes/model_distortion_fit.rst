@@ -7,8 +7,8 @@ Failure
 The second model's first distortion fit took the rise of HD2 with frequency
 from the TIA's taps, where it climbs steadily (at tt, -53.4 dBc at 30 MHz to
 -39.6 dBc at 600 MHz for 200 uA pp around 250 uA). The model's THD at
-600 MHz then came out about 3 dB worse than the transistors' at tt, at the
-edge of the model_thd_600 row.
+600 MHz then came out worse than the transistors' at tt, near the limit of
+the model_thd_600 row.
 
 Cause
 -----
@@ -30,6 +30,6 @@ their signs and the rise on the TIA's term. One zero cannot follow the dip at
 100 MHz, so the fit leans on 300 and 600 MHz and the model reads high near
 100 MHz. Fitted on all four frequencies alike, it missed the output's HD2 by
 13.9 dB at ss_cold (``signoff sim signoff/tia.toml model --corner ss_cold``
-on commit bda98fa), which stopped the bench. The figures here are the
-transistors' block runs of the model bench, which read the same on every
-commit from bda98fa on.
+on commit bda98fa), which stopped the bench. The harmonics quoted here are
+those of the transistors' block runs (tia_hd_30.raw to tia_hd_600.raw of
+the model bench) in run A of the datasheet, on commit 49ad329.

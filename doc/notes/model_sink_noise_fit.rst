@@ -24,4 +24,7 @@ Fix
 ---
 
 The fit weights each point by its share of the integral, so the power law
-holds the integrated noise: XXX
+holds the integrated noise: within 2.2 to 4.1 % of the block runs at 0, 250
+and 500 uA (fit_sink_noise_pct of run A of the datasheet, on commit
+49ad329), and the model's noise at 250 uA lies within 2.8 % of the
+transistors' at every corner (model_noise_light row, same run).

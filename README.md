@@ -39,11 +39,11 @@ The core (TIA, dummy TIA, cascode replica and post-amplifier) is drawn, and
 every row of the front end is judged with tia_core simulated from its
 capacitance-only extraction, and the offset loop, the bias block and the
 coils from their SPICE netlists with wire-load estimates. The figures come
-from `signoff run signoff/tia.toml` on commit 3bb9224, which ended in SIGNOFF
-PASS with the four planted faults caught (run A of the
+from `signoff run signoff/tia.toml` on commit 49ad329, which ended in SIGNOFF
+PASS with the five planted faults caught (run A of the
 [datasheet](doc/datasheet.rst)), except the core's own bandwidth, which comes
-from `signoff run signoff/core.toml` on the same commit (SIGNOFF PASS, run
-B). The corners are tt (1.8 V, 27 C), ss_hot
+from `signoff run signoff/core.toml` on commit 3bb9224, whose circuits are
+the same (SIGNOFF PASS, run B). The corners are tt (1.8 V, 27 C), ss_hot
 (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with the
 resistor and capacitor corners following the transistors, and the rows hold
 at 0 and 500 uA of average photocurrent. Each figure is the worst over every
@@ -77,7 +77,11 @@ extracted core, with the extracted transistors.
 | Model bandwidth error against the transistors | at most 10 % | 2.2 % | tt |
 | Model transimpedance error (own row) | at most 0.5 dB | 0.07 dB | ff_cold |
 | Model peaking error (own row) | at most 0.5 dB | 0.26 dB | ff_cold |
-| Level-mismatch ratio of the model's PAM4 eye, stretch | at least 0.95 | 0.970 | ss_hot |
+| Model step settling error, 0 to 500 uA (own row) | at most 20 % | 1.5 % | ss_hot |
+| Model THD error, 200 uA pp at 600 MHz (own row) | at most 3 dB | 0.89 dB | tt |
+| Model THD error, 1 mA pp at 100 MHz (own row) | at most 3 dB | 1.00 dB | ss_hot |
+| Model noise error at 250 uA (own row) | at most 5 % | 2.8 % | ss_hot |
+| Level-mismatch ratio of the model's PAM4 eye, stretch | at least 0.95 | 0.972 | ss_cold |
 
 Supply rejection is the differential output per volt of vdd, with the
 photodiode's cathode and pdr on their own quiet node; the cathode path is
@@ -244,17 +248,26 @@ output) of 2985 MHz at tt, 1697 MHz at ss_hot, 2031 MHz at ss_cold and
 
 ## Behavioural model
 
-model/rx_frontend.va is a Verilog-A model of rx_frontend, compiled by
-OpenVAF into build/model/rx_frontend.osdi by `make build`. It is
+model/rx_frontend.va is a Verilog-A model of rx_frontend with the same pins,
+compiled by OpenVAF into build/model/rx_frontend.osdi by `make build`. It is
 continuous-time, written with internal nodes and ddt alone, and every
 parameter comes from block runs at the corner in the command bench `model`
-(pamtia/model.py, decks in benches/model/). Its ports are vdd, vss, pd, outp
-and outn: it has no pdr, no supply path and no supply rejection, and its
-offset loop is linearised at zero light with no range limit. The datasheet
-("Behavioural model") gives its parameters, its comparison with the
-transistors and its limits. "Long records on the behavioural model" (doc folder) describes its long records
-(`make model-records`): a PRBS13Q eye of 8191 symbols and a linearity sweep
-at each corner.
+(pamtia/model.py, decks in benches/model/). Its offset loop has the sink's
+current against its gate voltage with its ceiling and the OTA's rails, its
+TIA bends and clips with a distortion that rises as the loop gain falls, and
+its sinks' noise follows their current. Its own rows hold it to the
+transistors off its fitting point: the settling after a light step, THD at
+600 MHz and at 1 mA pp, and the noise at 250 uA. The cards of run A are in
+model/cards, one a corner, and benches/model_instance.sp is a deck that uses
+one (`cd benches && ngspice -b model_instance.sp` after `make build`).
+
+The model has no supply path, so it shows no supply rejection. Its noise
+sources act in .noise only: a transient run of the model, such as its eyes,
+is noiseless. The datasheet ("Behavioural model") gives its parameters, its
+comparison with the transistors and its limits. "Long records on the
+behavioural model" (doc folder) describes its long records (`make
+model-records`): a PRBS13Q eye of 8191 symbols and a linearity sweep at each
+corner, with three transistor points of the sweep beside it.
 
 ## Layout of the repository
 
@@ -311,7 +324,7 @@ them:
 ## Open items
 
 Every locked and own row is met at every corner in run A and run B, both
-stretch rows are met, and the five planted faults (four in run A, one in
+stretch rows are met, and the six planted faults (five in run A, one in
 run B) are caught. The pending list, signoff/pending, holds two own rows
 missed at corner crossings that CI does not run (`make crossings` on commit
 3bb9224, "Corner runs outside CI"), each by less than 1 dB:
