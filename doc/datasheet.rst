@@ -224,7 +224,7 @@ G
    tia_core's schematic and its wire-load estimates put back (`Rows on the
    schematic`_).
 H
-   ``make datasheet-runs`` on commit 28c8689, which makes every plot of this
+   ``make datasheet-runs`` on commit c23a38b, which makes every plot of this
    datasheet but the linearity plot, and the `Curves for integration`_. It
    runs run C's testbenches again (the coil testbench now at 27 and 100 C),
    then the group_delay, zout, low_cutoff and step testbenches, the thd
@@ -233,7 +233,8 @@ H
    status 0 but the coil run's, whose coil_q row is missed at 100 C by design
    (the row holds at 27 C). Its figures agree with run C's as this
    datasheet gives them (the tt bandwidth at 500 uA reads 2635.7 MHz, given
-   as 2635), and its model eyes give run D's RLM and eye ratio.
+   as 2635), and its model testbench and model eyes give run A's and run
+   D's figures.
 
 signoff's own table labels every row of the models configuration "met on the
 schematic", and its values.csv gives "schematic" as the netlist, although run
@@ -455,10 +456,10 @@ Corner   Low-frequency      Settling,    Settling,    Swing at 200 uA
          corner, 0 and      transistors  model (us)   pp, 100 to 500 uA
          500 uA (kHz)       (us)                      (mV pp)
 =======  =================  ===========  ===========  ==================
-tt       88.5, 233.7        2.79         7.62         366 to 367
-ss_hot   64.7, 171.5        3.97         10.88        420 to 423
-ss_cold  66.4, 193.8        3.62         10.78        403 to 405
-ff_cold  121.5, 305.1       2.04         5.31         310 to 311
+tt       88.5, 233.7        2.79         2.74         366 to 367
+ss_hot   64.7, 171.5        3.97         3.91         420 to 423
+ss_cold  66.4, 193.8        3.62         3.59         403 to 405
+ff_cold  121.5, 305.1       2.04         2.02         310 to 311
 =======  =================  ===========  ===========  ==================
 
 Group delay
@@ -520,8 +521,9 @@ average drifts over that span moves its levels.
 After a step of light from 0 to 500 uA (10 ns edge at 1 us, the model
 testbench's step), the differential output jumps by 528 to 636 mV and comes
 back to within 10 mV of its level before the step in 2.04 to 3.97 us (step
-testbench). The model testbench's own step, on the present model of run H,
-takes 5.31 to 10.88 us, 2.6 to 3.0 times longer (`What was not checked`_).
+testbench). The model testbench's own step takes 2.02 to 3.91 us, within
+1.5 % of the transistors' (the model_step row, `Model against
+transistors`_).
 
 .. figure:: plots/offset_loop.png
    :alt: Low-frequency transimpedance and settling after a step of light

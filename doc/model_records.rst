@@ -69,7 +69,7 @@ ss_hot (0.814 UI), where the bandwidth is lowest, and lowest relative to the
 swing at ff_cold (ratio 0.812 against 0.938 on the bench's pattern), where
 the model peaks 1.18 dB. The three eyes of a corner differ by less than
 0.002 UI in width. The second model's eyes are closed further than the first
-model's were (0.914 at tt), because its TIA bends and its distortion rises
+model's were (0.914 at tt in the records made on commit 3bb9224), because its TIA bends and its distortion rises
 with frequency, as the transistors' do.
 
 The raw record stays in build/records/model_eye/CORNER/model_eye_long.raw

@@ -494,7 +494,7 @@ def plot_linearity(out, model_path=MODEL_LINEARITY, transistor_path=TRANSISTOR_T
                            label=f"model, around {iavg} uA")
                 for iavg, style in MODEL_LINEARITY_IAVG_UA.items()]
     handles.append(plt.Line2D([], [], color="black", marker="o", linestyle="",
-                              label="transistors, around 250 uA"))
+                              label="transistors"))
     handles.append(plt.Line2D([], [], color="gray", linewidth=0.8, linestyle=":",
                               label="thd row's limit, 200 uA pp"))
     axes.legend(handles=handles, fontsize=6, ncol=2, loc="lower right")
