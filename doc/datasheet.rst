@@ -73,7 +73,7 @@ with the library to include.
 
 The levels below are the operating point of the levels testbench and the
 200 uA pp sine of the THD testbench (100 MHz around 250 uA, last four
-periods), from run C (see `Runs`_), with the core extracted. The offset loop
+periods), from run H (see `Runs`_), with the core extracted. The offset loop
 takes the average photocurrent, so pd and the output common mode move by
 less than 1 mV from 0 to 500 uA.
 
@@ -199,13 +199,6 @@ B
    DRC clean, LVS matched (30 devices, 15 ports), 534 fF of extracted wiring,
    a core area of 5972.9 um² and the planted fault unjoined_input_halves
    caught by LVS.
-C
-   ``make datasheet-runs`` on commit 3bb9224, which runs ``signoff sim`` on
-   benches/records/datasheet.toml, two simulations at a time, with the same
-   netlists as run A. It gives the same figures as run A for the
-   transimpedance, bandwidth, peaking, rise, noise at 0 uA (tt and ss_hot),
-   THD, eye (256 symbols), power, coil, supply-rejection and cathode-path
-   rows.
 D
    ``make model-records`` on commit 49ad329, the model's long records
    ("Long records on the behavioural model") on cards made by the same model
@@ -226,15 +219,17 @@ G
 H
    ``make datasheet-runs`` on commit c23a38b, which makes every plot of this
    datasheet but the linearity plot, and the `Curves for integration`_. It
-   runs run C's testbenches again (the coil testbench now at 27 and 100 C),
+   runs the testbenches of run A's rows again (the coil testbench at 27 and
+   100 C),
    then the group_delay, zout, low_cutoff and step testbenches, the thd
    testbench at five more averages, the model testbench at the four corners
    and the model's PRBS13Q eye on those cards. Every run ended with exit
    status 0 but the coil run's, whose coil_q row is missed at 100 C by design
-   (the row holds at 27 C). Its figures agree with run C's as this
-   datasheet gives them (the tt bandwidth at 500 uA reads 2635.7 MHz, given
-   as 2635), and its model testbench and model eyes give run A's and run
-   D's figures.
+   (the row holds at 27 C). It gives the same figures as run A for the
+   transimpedance, bandwidth, peaking, rise, noise at 0 uA (tt and ss_hot),
+   THD, eye (256 symbols), power, coil, supply-rejection and cathode-path
+   rows, and its model testbench and model eyes give run A's and run D's
+   figures.
 
 signoff's own table labels every row of the models configuration "met on the
 schematic", and its values.csv gives "schematic" as the netlist, although run
@@ -249,13 +244,13 @@ Figures at each corner
 
 Extracted. Transimpedance, bandwidth and noise are given at 0 and 500 uA
 average photocurrent. Noise comes from run A's noise row, the rest from run
-C.
+H.
 
 =======  =================  ===============  =========  ============  ======  =====
 Corner   Transimpedance at  Bandwidth (MHz)  THD (dBc)  Noise (nA)    Supply  Power
          10 MHz (dBohm)                                               (mA)    (mW)
 =======  =================  ===============  =========  ============  ======  =====
-tt       65.38, 65.37       2650, 2635       -52.1      257.5, 307.3  6.46    11.63
+tt       65.38, 65.37       2650, 2636       -52.1      257.5, 307.3  6.46    11.63
 ss_hot   66.65, 66.59       1453, 1446       -48.1      285.8, 331.4  5.10    8.26
 ss_cold  66.30, 66.28       1695, 1689       -46.8      236.7, 282.6  4.69    7.59
 ff_cold  63.91, 63.93       3080, 3076       -53.9      259.2, 314.0  8.60    17.03
@@ -309,7 +304,7 @@ ss_cold  -36.5 (1.3 GHz), -37.4 (4.0 MHz)  -30.8 (2 GHz), -32.4 (2 GHz)
 ff_cold  -31.2 (2 GHz), -31.0 (2 GHz)      -41.4 (2 GHz), -35.3 (2 GHz)
 =======  ================================  ============================
 
-These figures are from run C, and they are run A's. With 30 mismatch
+These figures are from run H, and they are run A's. With 30 mismatch
 samples at tt the vdd path reads -33.4 dB at worst (row
 supply_rejection_mismatch, run A). Seen from the sink, the main sink's gate
 lies 46.2 to 50.7 dB below vdd from 10 kHz to 300 MHz at 30 and 530 uA of
@@ -786,7 +781,7 @@ the dip (design note "Model distortion fitted at the TIA's taps missed the
 output at 600 MHz"). The model's 256-symbol eye gives RLM 0.985, 0.976,
 0.972 and 0.993 and eye ratios 0.965, 0.970, 0.970 and 0.938 at tt, ss_hot,
 ss_cold and ff_cold, where the transistors give 0.959 at tt (function_tt
-row) and RLM 0.980 (run C).
+row) and RLM 0.980 (run H).
 
 The sink's ceiling, where the offset loop runs out with the OTA at its upper
 rail, reads 1234 uA at tt, 918 uA at ss_hot, 1030 uA at ss_cold and
@@ -847,7 +842,7 @@ What was not checked
   RLM = min(3·ES1, 3·ES2, 2 - 3·ES1, 2 - 3·ES2), with ES1 = (V1 - Vmid) /
   (V0 - Vmid), ES2 = (V2 - Vmid) / (V3 - Vmid) and Vmid = (V0 + V3) / 2, from
   the mean of each level at the sampling offset. The rlm row judges it on the
-  model. The transistors' eye testbench prints it too (0.980 at tt, run C).
+  model. The transistors' eye testbench prints it too (0.980 at tt, run H).
 - The long PRBS13Q eye and the linearity sweep were run on the model. On
   transistors THD was simulated at three points of the sweep at each corner
   (run D), and there is no transistor sweep of gain compression.
