@@ -122,9 +122,12 @@ make          # build the coils, patterns, model and core GDS, then sign off bot
 make test     # pytest, the same build and sign-off, and the pending list
 ```
 
-On commit c8e8e87, on 8 cores, each in its own clean clone with an empty
-HOME, `make` took 3 min 18 s and `make test` 3 min 56 s (pytest, 294 tests,
-took 26 s of it). Both end in SIGNOFF PASS for core and tia.
+On commit 470a36a, on 2 cores, in a clean clone with an empty HOME, CI
+(.ci/run, which calls `make test`) took 897 s, 44 s of it pytest's 330 tests,
+and ended in SIGNOFF PASS for core and tia. Most of the rest is the tia
+configuration's rows (340 s) and its planted faults (495 s), each of which
+reruns its row at every corner; the model bench runs the transistors beside
+the model at each corner.
 
 ## Pins
 
