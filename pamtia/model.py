@@ -49,7 +49,6 @@ DISTORTION_LIMIT_DB = 3.0
 STATIC_SPAN = 500e-6
 # the TIA's distortion runs: 200 uA pp around 250 uA at these frequencies
 HD_FREQUENCIES = (30e6, 100e6, 300e6, 600e6)
-HD_AVERAGE = 250e-6
 HD_AMPLITUDE = 100e-6
 # the sink's noise is taken at these average photocurrents
 NOISE_CURRENTS = (0.0, 250e-6, 500e-6)

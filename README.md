@@ -278,7 +278,8 @@ corner, with three transistor points of the sweep beside it.
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the two generated coils |
 | layout/ | the Magic script that draws tia_core |
-| benches/ | ngspice testbenches of the sign-off rows, the instance deck, and the generated PAM4 patterns |
+| model/ | the behavioural model's Verilog-A source, and its generated cards at each corner in model/cards |
+| benches/ | ngspice testbenches of the sign-off rows, the instance decks of the transistor cell and of the model, and the generated PAM4 patterns |
 | benches/blocks/ | block benches used while designing and for the review's cases |
 | benches/model/ | the model bench's block decks |
 | benches/records/ | configuration, benches and scripts of the runs outside CI, of the budget's record, of the photodiode range and of the model's long records |
