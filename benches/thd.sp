@@ -1,10 +1,10 @@
 Front end THD, 200 uA pp at 100 MHz around the average photocurrent
-.param iavg=250u
+.param iavg=250u ipp=200u
 .include ../spice/rx_frontend.spice
 
 Vdd vdd 0 {vdd}
 Vpdk pdk 0 {vdd}
-Ipd pdk pd dc {iavg} sin({iavg} 100u 100e6)
+Ipd pdk pd dc {iavg} sin({iavg} {ipp/2} 100e6)
 Cpd pd pdk 150f
 
 Xdut vdd 0 pd pdk outp outn rx_frontend

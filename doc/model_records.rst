@@ -20,8 +20,9 @@ model cards                      ``signoff sim signoff/tia.toml model`` at tt,
                                  build/records/model/cards/spec/model/CORNER/
 transistor THD                   ``signoff sim signoff/tia.toml thd`` at the same
                                  corners (200 uA pp at 100 MHz around 250 uA), and
-                                 ``signoff sim benches/records/model_records.toml
-                                 thd_points`` at 500 and 1000 uA pp around 500 uA
+                                 its deck as thd_points of
+                                 benches/records/model_records.toml at 500 and
+                                 1000 uA pp around 500 uA
 long eye                         benches/records/model_eye_long.sp at each corner
 linearity sweep                  benches/records/model_linearity.sp at each corner
                                  and point

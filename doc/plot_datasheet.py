@@ -16,8 +16,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "records")]
-from pamtia import measure, pam4, rawfile  # noqa: E402
-import curves  # noqa: E402
+from pamtia import curves, measure, pam4, rawfile  # noqa: E402
 
 GENERATOR = "doc/plot_datasheet.py"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]

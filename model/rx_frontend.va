@@ -140,19 +140,6 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         end
     endfunction
 
-    // its transconductance, d(sink_current)/d(v_g)
-    analog function real sink_gm;
-        input v_g, vth, beta, r_s, n, phi, i_top, m_top;
-        real v_g, vth, beta, r_s, n, phi, i_top, m_top, v_ov, v_root, i_square, g_square;
-        begin
-            v_ov = 2 * n * phi * ln(1 + exp((v_g - vth) / (2 * n * phi)));
-            v_root = sqrt(1 + 2 * beta * r_s * v_ov);
-            i_square = beta / 2 * pow((v_root - 1) / (beta * r_s), 2);
-            g_square = (v_root - 1) / (r_s * v_root) / (1 + exp(-(v_g - vth) / (2 * n * phi)));
-            sink_gm = g_square / pow(1 + pow(i_square / i_top, m_top), 1 / m_top + 1);
-        end
-    endfunction
-
     analog begin
         w_tia = `M_TWO_PI * f_tia;
         w_z = `M_TWO_PI * fz_tia;
@@ -224,7 +211,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         i_sink = sink_current(V(gate), vth_s, beta_s, r_s, n_s, phi, i_top_s, m_top_s);
         i_sink0 = sink_current(v_gate0, vth_s, beta_s, r_s, n_s, phi, i_top_s, m_top_s);
         I(pd, vss) <+ i_sink - i_sink0;
-        g_s = sink_gm(V(gate), vth_s, beta_s, r_s, n_s, phi, i_top_s, m_top_s);
+        g_s = ddx(i_sink, V(gate));
 
         // sink noise
         I(pd, vss) <+ white_noise(in_sink0 * in_sink0 + 4 * `P_K * $temperature * gamma_s * g_s, "sink_white");

@@ -284,6 +284,32 @@ def eye_figures(time, signal, symbols, baud=1.25e9, start=1e-9, repeats=2,
     return figures
 
 
+# Settling after a step
+
+def step_settling(time, signal, step_at, band, margin):
+    """Time from the step until the signal stays within band of its level before it.
+
+    A record still outside the band within margin of its end has not settled:
+    settled is then 0 and settle_us the record's length after the step.
+    """
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    if len(time) != len(signal) or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
+        raise MeasureError("step: time must rise, and the signal must be finite and as long")
+    before = np.nonzero(time < step_at)[0]
+    if len(before) == 0:
+        raise MeasureError("step: the record starts after the step")
+    error = signal - signal[before[-1]]
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        raise MeasureError("step: the output never left its level, no step was seen")
+    settled = time[outside[-1]] <= time[-1] - margin
+    end = time[outside[-1]] if settled else time[-1]
+    return {"settle_us": (end - step_at) * 1e6,
+            "excursion_mv": float(error[np.argmax(np.abs(error))]) * 1e3,
+            "offset_end_mv": float(error[-1]) * 1e3, "settled": int(settled)}
+
+
 # One harmonic's amplitude
 
 def fundamental_amplitude(time, signal, f0, periods=4, samples_per_period=512):

@@ -469,23 +469,15 @@ def settling(time, signal, name, bounded=False):
     A run that ends unsettled stops the bench, unless bounded: then the figure
     is the run's length after the step, a lower bound, and settled reads 0.
     """
-    before = signal[time < STEP_AT]
-    if len(before) == 0 or time[-1] < STEP_AT + 5e-6:
+    if len(time) == 0 or time[-1] < STEP_AT + 5e-6:
         raise BenchError(f"{name} step run is too short")
-    level = float(before[-1])
-    outside = np.nonzero(np.abs(signal - level) > SETTLE_BAND)[0]
-    if len(outside) == 0:
-        raise BenchError(f"{name} step run: the output never left its level, no step was seen")
-    settled = time[outside[-1]]
-    if settled > time[-1] - 1e-6:
-        if not bounded:
-            raise BenchError(f"{name} step run: the offset loop has not settled "
-                             f"{1e6 * (time[-1] - STEP_AT):g} us after a 500 uA step "
-                             f"({1e3 * (signal[-1] - level):.0f} mV off)")
-        return {"step_settle_us": (time[-1] - STEP_AT) * 1e6,
-                "step_offset_mv": (signal[-1] - level) * 1e3, "step_settled": 0}
-    return {"step_settle_us": (settled - STEP_AT) * 1e6,
-            "step_offset_mv": (signal[-1] - level) * 1e3, "step_settled": 1}
+    figures = measure.step_settling(time, signal, STEP_AT, SETTLE_BAND, 1e-6)
+    if not figures["settled"] and not bounded:
+        raise BenchError(f"{name} step run: the offset loop has not settled "
+                         f"{figures['settle_us']:g} us after a 500 uA step "
+                         f"({figures['offset_end_mv']:.0f} mV off)")
+    return {"step_settle_us": figures["settle_us"], "step_offset_mv": figures["offset_end_mv"],
+            "step_settled": figures["settled"]}
 
 
 # Bench

@@ -25,7 +25,8 @@ XMB2 vbc ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=1
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * cascode-gate diode, narrow so that its VSG leaves the fold sources their
 * VDSAT, and 4 um wide so that XMB2 keeps its own at ss, 100 C and low-resistance
-* poly, where the bias runs 1.5 times its current (3 um left it 22 mV)
+* poly, where the bias runs 1.5 times its current (3 um left it 22 mV, design
+* note on the cascode-gate reference)
 XMPC vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fold sources, 20 uA each, half to the pair and half down the cascodes

@@ -1,17 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import write_ascii_raw
-
-ROOT = Path(__file__).parent.parent
-SPEC = importlib.util.spec_from_file_location("curves", ROOT / "benches" / "records" / "curves.py")
-curves = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(curves)
-MeasureError = curves.MeasureError
+from pamtia import curves
+from pamtia.measure import MeasureError
 
 SWEEP = np.logspace(6, math.log10(3e9), 349)
 

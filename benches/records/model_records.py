@@ -35,9 +35,9 @@ REFERENCE_UA_PP = 50
 BELOW_ZERO = "not run: the trough would take the photocurrent below zero"
 
 # Transistor points on the sweep at each corner, extracted core: the thd row's
-# bench of signoff/tia.toml, and thd_points of benches/records/model_records.toml
-# at 500 uA, its top included. A model point more than DISAGREE_DB off is
-# written down beside it.
+# bench of signoff/tia.toml at its own point, and its deck as thd_points of
+# benches/records/model_records.toml at 500 and 1000 uA pp around 500 uA, the
+# sweep's top. A model point more than DISAGREE_DB off is written down beside it.
 TRANSISTOR_POINTS = (
     (250, 200, "thd.log", "thd", "iavg=0.00025"),
     (500, 500, "thd_points.log", "thd_points", "iavg=500u ipp=500u"),

@@ -13,7 +13,9 @@ error, so the row was not measured. signoff counts a crash as no catch.
 Cause
 -----
 
-With the pedestal's 0.45 mS, the gate must rise about 1.1 V to sink 500 uA,
+With the slope at the pedestal, 0.45 mS at tt (the first model's g_sink in
+its card from the run on commit 3bb9224), the gate must rise about 1.1 V to
+sink 500 uA,
 which takes it to the OTA's upper rail, where the model's integrator holds.
 The loop then never settles, and the bench treated an unsettled step as a
 broken run.

@@ -7,10 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-from pamtia import rawfile  # noqa: E402
-from pamtia.measure import MeasureError, print_figures  # noqa: E402
+from pamtia import rawfile
+from pamtia.measure import MeasureError, print_figures, step_settling
 
 # group delay band, and the step of step.sp
 DELAY_BAND = (10e6, 1e9)
@@ -97,25 +95,11 @@ def impedance_figures(frequency, impedance):
 
 def settling(time, signal, step_at=STEP_AT, band=SETTLE_BAND, margin=SETTLE_MARGIN):
     """Time from the step until the signal stays within band of its level before the step."""
-    time = np.asarray(time, float)
-    signal = np.asarray(signal, float)
-    if len(time) != len(signal) or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(signal)):
-        raise MeasureError("step: time must rise, and the signal must be finite and as long")
-    before = np.nonzero(time < step_at)[0]
-    if len(before) == 0:
-        raise MeasureError("step: the record starts after the step")
-    level = signal[before[-1]]
-    error = signal - level
-    outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) == 0:
-        raise MeasureError("step: the output never left its level, no step was seen")
-    settled = time[outside[-1]]
-    if settled > time[-1] - margin:
-        raise MeasureError(f"step: not settled {(time[-1] - step_at) * 1e6:g} us after the step "
-                           f"({error[-1] * 1e3:.1f} mV off)")
-    return {"settle_us": (settled - step_at) * 1e6,
-            "excursion_mv": float(error[np.argmax(np.abs(error))]) * 1e3,
-            "offset_end_mv": float(error[-1]) * 1e3}
+    figures = step_settling(time, signal, step_at, band, margin)
+    if not figures.pop("settled"):
+        raise MeasureError(f"step: not settled {figures['settle_us']:g} us after the step "
+                           f"({figures['offset_end_mv']:.1f} mV off)")
+    return figures
 
 
 # Command line
@@ -150,7 +134,7 @@ KINDS = {"group_delay": run_group_delay, "low_cutoff": run_low_cutoff, "zout": r
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/records/curves.py")
+    parser = argparse.ArgumentParser(prog="python3 -m pamtia.curves")
     parser.add_argument("kind", choices=sorted(KINDS))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)

@@ -283,7 +283,7 @@ corner, with three transistor points of the sweep beside it.
 | benches/blocks/ | block benches used while designing and for the review's cases |
 | benches/model/ | the model bench's block decks |
 | benches/records/ | configuration, benches and scripts of the runs outside CI, of the budget's record, of the photodiode range and of the model's long records |
-| pamtia/ | error budget, coil generator, PAM4 patterns, raw-file reader, measurements, noise split, the model's fits and bench, the photodiode-range table |
+| pamtia/ | error budget, coil generator, PAM4 patterns, raw-file reader, measurements, the datasheet curves' figures, noise split, the model's fits and bench, the photodiode-range table |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest known-answer tests, their inputs in tests/cases, planted faults |
 | doc/ | datasheet and its plots, design review table, design failure notes, records of the runs outside CI and of the budget's benches, layout picture, and the scripts of the pictures |
@@ -338,6 +338,13 @@ missed at corner crossings that CI does not run (`make crossings` on commit
   testbench's ideal 150 fF photodiode;
 - cathode path, -29.28 dB at ff_hot_rchigh and 500 uA: an imbalance between
   pd and ref that grows with the main sink's current.
+
+It also holds the parts not built yet: the offset loop and the bias block
+have no layout (they are simulated from their netlists with estimated wire
+loads), the core's redraw for its ground current, coil pins, feedback pins
+and input wiring is not done, and the differential front end with a
+center-tapped three-port coil, the specification's later version, is not
+built.
 
 Outside the specification's range, the offset loop's range ends between
 800 and 900 uA of average photocurrent at ss_hot (`make overload` on commit
