@@ -23,4 +23,7 @@ XRa2 tap l vss sky130_fd_pr__res_high_po_5p73 l=10.17
 XRf out fb vss sky130_fd_pr__res_high_po_2p85 l=11.9
 XCf out fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
+* input clamp, off while out sits within a threshold of the input
+XMcl fb fb out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+
 .ends tia
