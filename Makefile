@@ -87,8 +87,8 @@ CROSSINGS = ss_cold_rclow ff_hot_rchigh ss_hot_rclow ff_hot_rclow
 CROSSING_BENCHES = ac noise thd tia_loop headroom loop ota startup psrr cathode
 BLOCK_BENCHES = blk_ota blk_bias blk_bias_restart blk_postamp_hd3
 MISMATCH_CORNERS = tt ss_hot ff_cold
-OVERLOAD_CORNERS = ss_hot ff_cold
-OVERLOAD_RANGE = 500u 600u 700u 800u 900u
+OVERLOAD_CORNERS = tt ss_hot ss_cold ff_cold
+OVERLOAD_BURSTS = 1m 2m 3m 5m
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -158,10 +158,8 @@ mismatch: build
 overload: build
 	@rm -rf build/records/overload && mkdir -p build/records/overload
 	@$(call logged,build/records/overload/overload.log,$(SIGNOFF) sim $(RECORDS) overload \
-	  --corner $(call listed,$(OVERLOAD_CORNERS)) -j $(RECORD_JOBS) --out build/records/overload/run)
-	@# smaller steps at ss_hot, where the sink's range ends first
-	@$(call logged,build/records/overload/range.log,$(SIGNOFF) sim $(RECORDS) overload --corner ss_hot \
-	  --at ipeak=$(call listed,$(OVERLOAD_RANGE)) -j $(RECORD_JOBS) --out build/records/overload/range)
+	  --corner $(call listed,$(OVERLOAD_CORNERS)) --at iburst=$(call listed,$(OVERLOAD_BURSTS)) \
+	  -j $(RECORD_JOBS) --out build/records/overload/run)
 	$(TABULATE) overload build/records/overload --corners $(OVERLOAD_CORNERS) --out doc/records/overload.rst
 
 # Photodiode range at 0 uA: bandwidth, peaking and noise against the

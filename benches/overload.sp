@@ -17,11 +17,13 @@ Dpd pd pdk dpd
 * light marker, 1 while lit
 Vlight light 0 pwl(0 0 {ton} 0 {ton+tedge} 1 {ton+tlit} 1 {ton+tlit+tedge} 0)
 
-Xdut vdd 0 pd pdk outp outn rx_frontend
+* rx_frontend's ties, with the sink's current sensed
+Xdut vdd 0 pd pdk sinkx pd ref ref int int outp outn rx_open
+Vsink sinkx pd 0
 Cop outp 0 100f
 Con outn 0 100f
 
-.save v(outp) v(outn) v(pd) v(light)
+.save v(outp) v(outn) v(pd) v(light) i(Vsink)
 
 * 25 us of dark after the burst. ngspice picks its own step under a 2 ns
 * ceiling; the loop settles in microseconds against edges of 200 ps
@@ -47,5 +49,10 @@ if error[last] gt 0.01
   let recover_us = (time[last] - t_off)*1e6
 end
 print pd_peak_v recover_us
+
+* the sink's current at the end of the light, its limit once the burst passes it
+meas tran sink_end find i(Vsink) at=10.99u
+let sink_ua = -1e6*sink_end
+print sink_ua
 .endc
 .end

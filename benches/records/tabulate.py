@@ -266,45 +266,45 @@ def mismatch(folder, corners, variants):
 
 
 OVERLOAD = [
-    ("offset_before_mv", "Offset before the step (mV)"),
-    ("settle_on_us", "Settling after the rising edge (us)"),
-    ("offset_lit_mv", "Offset change at the end of the light (mV)"),
-    ("gate_peak_v", "Highest sink gate (V)"),
-    ("pd_min_v", "Lowest TIA input, pd (V)"),
-    ("settle_off_us", "Settling after the falling edge (us)"),
-    ("offset_after_mv", "Offset change at the end of the run (mV)"),
-    ("op_shift_mv", "Largest node shift, end against start (mV)"),
+    ("pd_peak_v", "Peak of pd while lit (V)"),
+    ("sink_ua", "Sink at the light's end (uA)"),
+    ("recover_us", "Recovery to within 10 mV (us)"),
 ]
 
 
-SETTLED = {"settle_on_us": "settled_on", "settle_off_us": "settled_off"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-def settling(log, corner, name, condition=""):
-    value = number(log.figure("overload", corner, name, condition))
-    flag = log.figure("overload", corner, SETTLED.get(name, ""), condition)
-    if flag is not None and float(flag) < 0.5:
-        value = f"not settled in {value}"
-    return value
+def burst(condition):
+    """The burst of a condition such as iburst=2m or iburst=0.002, in mA."""
+    name, _, value = condition.partition("=")
+    if name != "iburst":
+        raise RecordError(f"overload: unexpected condition {condition!r}")
+    scale = SCALE.get(value[-1:], 1.0)
+    try:
+        return float(value[:-1] if value[-1:] in SCALE else value) * scale * 1e3
+    except ValueError:
+        raise RecordError(f"overload: unreadable burst {value!r}") from None
 
 
 def overload(folder, corners):
     log = Log(folder / "overload.log")
-    sweep = Log(folder / "range.log")
-    text = [preamble("overload", [log, sweep])]
-    rows = [[label] + [settling(log, corner, name) for corner in corners] for name, label in OVERLOAD]
-    text.append("Step of 1 mA\n\n" + table(["Figure"] + corners, rows) + "\n")
-
+    text = [preamble("overload", [log])]
+    found = sorted({condition for bench, corner, condition in log.figures if bench == "overload"}, key=burst)
+    if not found:
+        raise RecordError(f"{log.path}: no overload figures")
     rows = []
-    for bench, corner, condition in sweep.figures:
-        if bench == "overload" and condition.startswith("ipeak="):
-            step = condition.removeprefix("ipeak=")
-            rows.append([step.replace("u", " uA") if step.endswith("u") else step, corner]
-                        + [settling(sweep, corner, name, condition)
-                           for name in ("settle_on_us", "offset_lit_mv", "gate_peak_v", "settle_off_us", "op_shift_mv")])
-    text.append("Smaller steps\n\n")
-    text.append(table(["Step", "Corner", "Settling lit (us)", "Offset lit (mV)", "Sink gate (V)",
-                       "Settling after (us)", "Node shift (mV)"], rows))
+    for condition in found:
+        for corner in corners:
+            rows.append([f"{burst(condition):g} mA", corner]
+                        + [number(log.figure("overload", corner, name, condition)) for name, _ in OVERLOAD])
+    text.append(table(["Burst", "Corner"] + [label for _, label in OVERLOAD], rows) + "\n")
+    largest = found[-1]
+    limits = ", ".join(f"{float(log.figure('overload', corner, 'sink_ua', largest)):.0f} uA at {corner}"
+                       if log.figure("overload", corner, "sink_ua", largest) is not None else f"not run at {corner}"
+                       for corner in corners)
+    text.append(f"The loop runs out where the sink stops rising: during the {burst(largest):g} mA burst it "
+                f"carries {limits}; the rest of the light flows through the input clamp.\n")
     return "".join(text)
 
 
