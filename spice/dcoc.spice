@@ -23,26 +23,21 @@ XCin2 inn_i int sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 XCin3 inn_i int sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 Xota vdd vss inp_i inn_i ota iota ota
 
-* Anti-windup: once int passes the gate voltage at which a 1/16 replica of
-* the main sink carries 50 uA (the sink at 610 to 1010 uA over the corners), a
-* pair steers its tail into ctl_aw, and through XMaq a weak NMOS draws on the
-* integrator's non-inverting input. The OTA then holds int there with its
-* inputs balanced, so neither C_int nor the input filters wind up, and
+* Anti-windup: a 1/16 replica of the main sink, its gate on int, draws its
+* share of the sink's current against 45 uA from a PMOS mirror, so ctl_aw
+* falls once the sink would pass about 800 uA (630 to 1240 uA over the
+* corners and crossings, as the bias current moves). Through XMaq a weak NMOS then draws on the
+* integrator's non-inverting input, and the OTA holds int there with its
+* inputs balanced: neither C_int nor the input filters wind up, and
 * integration resumes as soon as the light ends.
-XMar vaw vaw src_ar vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08
+XMar ctl_aw int src_ar vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08
 * 16 x 450 ohm, one stripe as the pedestal's
 XRar src_ar vss vss sky130_fd_pr__res_high_po_1p41 l=30.3
-* replica current, five times the OTA's 10 uA through a PMOS mirror, wide for
-* its VDSAT under vaw at ss, 100 C
+* limit current, 4.5 times the OTA's 10 uA through a PMOS mirror
 XMan pvaw iota vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-XMap1 pvaw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
-XMap2 vaw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 ad=23.2 as=23.2 pd=91.6 ps=91.6
-* pair and tail, 40 uA
-XMab vdd vaw tail_aw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMac ctl_aw int tail_aw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMat tail_aw iota vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
-* half the tail from the mirror, so ctl_aw falls only once int passes vaw
-XMal ctl_aw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
+XMap pvaw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+XMal ctl_aw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=18 ad=20.88 as=20.88 pd=82.44 ps=82.44
+* a threshold on ctl_aw and another on gaw keep the feed off below the limit
 XMaq gaw ctl_aw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XRaq gaw vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * R_int's current during an overload, a few uA
@@ -93,11 +88,9 @@ Cw_src src_s vss 3f
 * bias input to the pedestal diode and filter
 Cw_iped iped vss 6f
 Cw_gp gate_p vss 4f
-* anti-windup: replica, mirror and comparator nodes, 30 to 50 um each
-Cw_vaw vaw vss 4f
+* anti-windup: mirror and comparator nodes, 30 to 50 um each
 Cw_pvaw pvaw vss 4f
-Cw_ctl ctl_aw vss 3f
+Cw_ctl ctl_aw vss 4f
 Cw_gaw gaw vss 3f
-Cw_tail tail_aw vss 2f
 
 .ends dcoc
