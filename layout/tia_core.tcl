@@ -12,6 +12,8 @@ set tail_nf 32
 set mirror_w 4.0         ;# ipa diode, 16 um in 4 fingers
 set mirror_nf 4
 set rep_w 1.6            ;# cascode replica
+set clamp_w 5.0          ;# input clamp Mcl, 10 um in 2 fingers
+set clamp_nf 2
 set rb_l 4.89            ;# Rb, two 5.73 um stripes in parallel
 set ra_l 10.17           ;# Ra, two 5.73 um stripes in parallel
 set rf_l 11.9            ;# Rf, one 2.85 um stripe
@@ -44,6 +46,7 @@ set rb_x {3.8 11.4}
 set rf_x 17.6
 set cf_x 22.5
 set cf_y 20.0
+set clamp_rise 3.5       ;# input clamps above Cf, from the fb run
 set tail_row 43.5
 set pa_row 52.0
 set pa_cells {-6.6 -2.2 2.2 6.6}
@@ -106,9 +109,10 @@ proc label_on {name layer x0 y0 x1 y1} {
     label $name center $layer
 }
 
-proc place {cell name x y} {
+# flip mirrors the cell left to right about its own centre
+proc place {cell name x y {flip 0}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
+    if {$flip} {getcell $cell h child 0 0} else {getcell $cell child 0 0}
     identify $name
 }
 
@@ -173,6 +177,7 @@ set pa_end [magic::gencell_makecell $lvt w $pa_w l 0.15 nf 2 guard 0]
 set tail_cell [magic::gencell_makecell $nmos w $tail_w l 0.5 nf $tail_nf guard 0]
 set mirror_cell [magic::gencell_makecell $nmos w $mirror_w l 0.5 nf $mirror_nf guard 0]
 set rep_cell [magic::gencell_makecell $lvt w $rep_w l 0.15 nf 1 guard 0]
+set clamp_cell [magic::gencell_makecell $lvt w $clamp_w l 0.15 nf $clamp_nf guard 0]
 set rb_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w 5.73 l $rb_l guard 0]
 set ra_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 w 5.73 l $ra_l guard 0]
 set rf_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l $rf_l guard 0]
@@ -331,15 +336,45 @@ foreach sign {-1 1} who {m r} {
     set x [expr {$sign * $rf_x}]
     place $rf_cell rf_$who $x $rf_y
     foreach dx {-0.6 0.6} {via via1 [expr {$x+$dx}] $out 0.4 0.3}
+    # Cf and the clamp drawn as mirror images on the main side, so that both
+    # TIAs wire them alike
+    set flip [expr {$sign < 0}]
     set cx [expr {$sign * $cf_x}]
-    place $cf_cell cf_$who $cx $cf_y
-    set plate_x [expr {$cx - 0.73}]
+    place $cf_cell cf_$who $cx $cf_y $flip
+    set plate_x [expr {$cx - $sign * 0.73}]
     rect m4 [expr {$plate_x-0.5}] [expr {$out-0.3}] [expr {$plate_x+0.5}] [expr {$cf_y-0.5}]
     stack 2 4 $plate_x $out
     set fb_y [expr {$rf_top - 0.2}]
     rect m3 [expr {$cx-0.5}] [expr {$cf_y}] [expr {$cx+0.5}] [expr {$fb_y+0.4}]
     rect m3 [expr {$cx}] [expr {$fb_y-0.4}] [expr {$x}] [expr {$fb_y+0.4}]
     stack 1 3 $x $fb_y
+
+    # Input clamp straight above Cf, without a frame, to keep fb small. m1
+    # tabs join its two gate contacts to the middle column and take fb down to
+    # the fb run; they narrow where they pass the ends of the outer columns.
+    # An m2 strap joins the outer columns (out) to an m4 riser onto the top
+    # plate of Cf, beside the fb riser rather than over it.
+    set clamp_y [expr {$fb_y + $clamp_rise}]
+    place $clamp_cell mcl_$who $cx $clamp_y $flip
+    set edge [expr {$clamp_w / 2.0}]
+    foreach side {-1 1} {
+        set y [expr {$clamp_y + $side * $edge}]
+        rect m1 [expr {$cx-0.2}] [expr {$y-$side*0.05}] [expr {$cx+0.2}] [expr {$y+$side*0.39}]
+        rect m1 [expr {$cx-0.385}] [expr {$y+$side*0.16}] [expr {$cx+0.385}] [expr {$y+$side*0.39}]
+    }
+    rect m1 [expr {$cx-0.2}] [expr {$fb_y-0.22}] [expr {$cx+0.2}] [expr {$clamp_y-$edge}]
+    stack 1 3 $cx $fb_y
+    set strap_high [expr {$clamp_y+$edge-0.2}]
+    set riser_x [expr {$cx - $sign * 1.3}]
+    rect m2 [expr {$riser_x-$sign*0.3}] [expr {$clamp_y+0.25}] [expr {$cx+$sign*($pitch_lvt+0.3)}] $strap_high
+    foreach column {-1 1} {
+        set column_x [expr {$cx + $column * $pitch_lvt}]
+        rect via1 [expr {$column_x-0.13}] [expr {$clamp_y+0.35}] [expr {$column_x+0.13}] [expr {$strap_high-0.1}]
+    }
+    set riser_top [expr {($clamp_y + $strap_high) / 2.0 + 0.1}]
+    stack 2 4 $riser_x $riser_top
+    rect m4 [expr {$riser_x-0.3}] $cf_y [expr {$riser_x+0.3}] $riser_top
+
     set fb_name [expr {$who eq "m" ? "fb" : "fbr"}]
     label_on $fb_name m3 [expr {$cx-0.5}] [expr {$fb_y-0.4}] [expr {$cx+0.5}] [expr {$fb_y+0.4}]
 }
