@@ -53,7 +53,7 @@ set pa_cells {-6.6 -2.2 2.2 6.6}
 set pa_dummy 10.2
 set tail_x 16.2
 set rs_x 15.2
-set tap_x 11.5
+set tap_riser 4.4        ;# tap risers, in the gaps between M3 and M4
 set ring {-31.0 -4.6 31.0 66.6}
 set strips {10.6 39.0}
 set cdum_at {38.5 1.0}
@@ -481,33 +481,60 @@ foreach sign {-1 1} index {1 2} {
     drop [expr {$x+1.5}] $high $sn
 }
 
-# gates: tap_r on the lower bars of M3, tap_m on the upper bars of M4, each
-# brought down from the end of its bus to the TIA tap bars
-bus $pa_bottom [expr {[lindex $pa_cells 0]-2.0}] [expr {$tap_x+0.3}]
-bus $pa_top [expr {-$tap_x-0.3}] [expr {[lindex $pa_cells 3]+2.0}]
+# gates: an m2 run on both gate bars of every pair cell, so that M3 and M4
+# are wired alike. The two M4 join on their lower runs, the two M3 by an m4
+# link under the pair. Each tap rises from its TIA's tap bar in the gap
+# between M3 and M4 on its own side, on m4 and then on m3 past the link, to
+# the upper run beside it. No output drop then passes over the other pair's
+# gate, and each riser lies alike between an outn and an outp drop.
 foreach x $pa_cells who $pa_owner {
-    if {$who == 3} {bar_via $x $pa_bottom} else {bar_via $x $pa_top}
+    foreach bar [list $pa_top $pa_bottom] {
+        bus $bar [expr {$x-1.8}] [expr {$x+1.8}]
+        bar_via $x $bar
+    }
+    if {$who == 3} {stack 2 4 $x $pa_bottom}
 }
-drop $tap_x $tap_y $pa_bottom 0.6
-drop -$tap_x $tap_y $pa_top 0.6
+bus $pa_top -$tap_riser [lindex $pa_cells 1]
+bus $pa_top $tap_riser [lindex $pa_cells 3]
+bus $pa_bottom [lindex $pa_cells 1] [lindex $pa_cells 2]
+rect m4 [expr {[lindex $pa_cells 0]-0.3}] [expr {$pa_bottom-0.3}] [expr {[lindex $pa_cells 3]+0.3}] [expr {$pa_bottom+0.3}]
+# tap_r's riser meets its link, and tap_m's leaves m4 just below it, above the
+# sn drop from the right tail
+foreach x [list -$tap_riser $tap_riser] cross [list [expr {$pa_bottom - 0.9}] $pa_bottom] {
+    stack 2 4 $x $tap_y
+    rect m4 [expr {$x-0.3}] $tap_y [expr {$x+0.3}] $cross
+    via via3 $x $cross 0.32 0.32
+    rect m3 [expr {$x-0.2}] $cross [expr {$x+0.2}] $pa_top
+    via via2 $x $pa_top 0.3 0.3
+}
 
-# drains up to the outputs, R_L heads on them
+# drains up to the outputs, R_L heads on them. On the lower track each output
+# runs over its own devices alone (outp over M4, outn over each M3), beside
+# its own gate's m2. The upper track joins the two outn runs at their inner
+# drops, under the R_L heads.
 set rl_pad [expr {$pa_top + 1.0}]
-set outn [expr {$rl_pad + 0.45}]
-set outp [expr {$rl_pad + 1.6}]
-rect m2 [expr {[lindex $pa_cells 0]-1.5}] [expr {$outn-0.3}] [expr {[lindex $pa_cells 3]+1.5}] [expr {$outn+0.3}]
-rect m2 [expr {[lindex $pa_cells 0]-1.5}] [expr {$outp-0.3}] [expr {[lindex $pa_cells 3]+1.5}] [expr {$outp+0.3}]
+set track_low [expr {$rl_pad + 0.45}]
+set track_high [expr {$rl_pad + 1.6}]
+set outp_end [expr {[lindex $pa_cells 2] + 2.9}]
+rect m2 -$outp_end [expr {$track_low-0.3}] $outp_end [expr {$track_low+0.3}]
+set link_end [expr {[lindex $pa_cells 3] - 0.7}]
+rect m2 -$link_end [expr {$track_high-0.3}] $link_end [expr {$track_high+0.3}]
 foreach x $pa_cells who $pa_owner {
-    set net [expr {$who == 3 ? $outn : $outp}]
-    foreach dx {-0.9 0.9} {drop [expr {$x+$dx}] $pa_upper $net 0.4}
+    foreach dx {-0.9 0.9} {drop [expr {$x+$dx}] $pa_upper $track_low 0.4}
+    if {$who == 3} {
+        rect m2 [expr {$x-1.1}] [expr {$track_low-0.3}] [expr {$x+1.1}] [expr {$track_low+0.3}]
+        set dx [expr {$x < 0 ? 0.9 : -0.9}]
+        drop [expr {$x+$dx}] $track_low $track_high 0.4
+    }
 }
 set rl_y [expr {$rl_pad + $rl_l/2.0 + $head_end}]
 set rl_top [expr {$rl_y + $rl_l/2.0 + $head}]
-foreach sign {-1 1} out {outn outp} coil {ln lp} {
+# outp's vias stay on its own run, clear of the outn run beside it
+foreach sign {-1 1} out {outn outp} coil {ln lp} track [list $track_high $track_low] vias {{-1.8 0 1.8} {-2.2 -1.0 0.2}} {
     set x [expr {$sign * [lindex $rb_x 0]}]
     place $rl_cell rl_$out $x $rl_y
-    foreach dx {-1.8 0 1.8} {via via1 [expr {$x+$dx}] [set $out] 0.8 0.3}
-    label_on $out m2 [expr {$x-0.3}] [expr {[set $out]-0.2}] [expr {$x+0.3}] [expr {[set $out]+0.2}]
+    foreach dx $vias {via via1 [expr {$x+$dx}] $track 0.8 0.3}
+    label_on $out m2 [expr {$x-0.3}] [expr {$track-0.2}] [expr {$x+0.3}] [expr {$track+0.2}]
     stack 1 5 $x $rl_top
     rect m5 [expr {$x-1.5}] [expr {$rl_top-1.5}] [expr {$x+1.5}] [expr {$rl_top+1.5}]
     label_on $coil m5 [expr {$x-1.5}] [expr {$rl_top-1.5}] [expr {$x+1.5}] [expr {$rl_top+1.5}]
