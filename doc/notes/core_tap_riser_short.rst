@@ -22,8 +22,8 @@ Cause
 
 The tails reach sp and sn through m3 drops, and one pair of them also sits
 4.4 um from the middle. On the left the drop ends at sp, below where tap_m
-changes layer. On the right it runs up to sn, 0.12 um past the point where
-tap_r's m3 began, so tap_r and sn became one net.
+changes layer. On the right it runs up to sn, over the foot of tap_r's m3
+and its via, so tap_r and sn became one net.
 
 Fix
 ---
