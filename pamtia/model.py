@@ -59,9 +59,11 @@ SETTLE_BAND = 10e-3
 THD_600 = 600e6
 THD_LARGE = 100e6
 
-# post-amplifier inputs of the drawn core, cut from the taps for the block runs
+# post-amplifier inputs of the drawn core, cut from the taps for the block runs:
+# 20 device fingers in the extraction, or the one postamp instance of the schematic
 CUT_GATES = {"tap_m": "pa_inn", "tap_r": "pa_inp"}
 CUT_DEVICES = 20
+POSTAMP = "postamp"
 
 
 class BenchError(RuntimeError):
@@ -70,10 +72,33 @@ class BenchError(RuntimeError):
 
 # Netlists
 
+def postamp_inputs(text):
+    """The postamp subcircuit's input ports, checked to drive nothing but gates."""
+    ports, inside = None, False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", POSTAMP]:
+            inside, ports = True, fields[4:6]
+            continue
+        if inside and fields[:1] == [".ends"]:
+            break
+        if inside and fields and fields[0][0] in "xX":
+            for position, node in enumerate(fields[1:5], 1):
+                if node in ports and (position != 2 or "nfet" not in line):
+                    raise BenchError(f"{POSTAMP} input {node} reaches more than a gate: {line.strip()}")
+    if ports is None:
+        raise BenchError(f"netlist has no {POSTAMP} subcircuit")
+    return ports
+
+
 def split_core(text, expected=None):
-    """tia_core as tia_core_split, with the post-amplifier's gates on their own ports."""
+    """tia_core as tia_core_split, with the post-amplifier's gates on their own ports.
+
+    The extraction is flat, so each input device's gate is cut; the schematic
+    holds the post-amplifier as one instance, whose taps are cut at its ports.
+    """
     expected = CUT_DEVICES if expected is None else expected
-    lines, inside, found, cut = [], False, False, 0
+    lines, inside, found, cut, instances = [], False, False, 0, 0
     for line in text.splitlines():
         fields = line.split()
         if fields[:2] == [".subckt", "tia_core"]:
@@ -83,6 +108,12 @@ def split_core(text, expected=None):
         elif inside and fields[:1] == [".ends"]:
             inside = False
             line = ".ends tia_core_split"
+        elif inside and fields and fields[0][0] in "xX" and POSTAMP in fields[1:]:
+            if fields[3:5] != ["tap_r", "tap_m"]:
+                raise BenchError(f"{POSTAMP} instance not on the taps: {line.strip()}")
+            fields[3:5] = [CUT_GATES["tap_r"], CUT_GATES["tap_m"]]
+            line = " ".join(fields)
+            instances += 1
         elif (inside and len(fields) > 5 and fields[0][0] in "xX" and "nfet" in fields[5]
               and fields[2] in CUT_GATES):
             fields[2] = CUT_GATES[fields[2]]
@@ -93,7 +124,13 @@ def split_core(text, expected=None):
         raise BenchError("netlist has no tia_core")
     if inside:
         raise BenchError("tia_core has no .ends")
-    if cut != expected:
+    if instances:
+        if instances != 1 or cut:
+            raise BenchError(f"expected one {POSTAMP} instance and no input device in tia_core, "
+                             f"found {instances} and {cut}")
+        if postamp_inputs(text) != ["inp", "inn"]:
+            raise BenchError(f"{POSTAMP} ports are not vdd vss inp inn")
+    elif cut != expected:
         raise BenchError(f"expected {expected} post-amplifier input devices on the taps, found {cut}")
     return "\n".join(lines) + "\n"
 

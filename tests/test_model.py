@@ -26,6 +26,21 @@ def test_split_fails_on_the_wrong_device_count():
         model.split_core((CASES / "cells.spice").read_text(), expected=20)
 
 
+def test_split_cuts_the_schematic_post_amplifier_at_its_ports():
+    text = model.split_core((CASES / "cells_schematic.spice").read_text())
+    lines = text.splitlines()
+    assert "Xpost vdd vss pa_inp pa_inn outp outn lp ln ipa postamp" in lines
+    # the tap resistor stays on the TIA's side, and the subcircuit itself is untouched
+    assert "XRb1 out_m tap_m vss sky130_fd_pr__res_high_po_5p73 l=4.89" in lines
+    assert "XM3 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10" in lines
+
+
+def test_split_fails_when_a_post_amplifier_input_reaches_more_than_a_gate():
+    text = (CASES / "cells_schematic.spice").read_text().replace("XRs1 sp sn", "XRs1 inp sn")
+    with pytest.raises(model.BenchError, match="reaches more than a gate"):
+        model.split_core(text)
+
+
 def test_split_fails_without_the_core():
     with pytest.raises(model.BenchError, match="no tia_core"):
         model.split_core(".subckt dcoc a b\n.ends dcoc\n", expected=0)
