@@ -9,7 +9,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     // Internal states. Currents are carried as volts across r_scale, so that
     // every node sits near a volt and the solver's voltage tolerance fits it.
     electrical input_rl, tia_x, tia_y, tia_z, tia_e, pair;
-    electrical coil_p, coil_n, shunt_p, shunt_n, coil_ip, coil_in, integ, gate;
+    electrical coil_p, coil_n, shunt_p, shunt_n, coil_ip, coil_in, ota_in, gate;
     parameter real r_scale = 1e3;
 
     // input: c_in beside the loop's R + L at the summing node, held at v_in;
@@ -19,6 +19,19 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     parameter real r_in = 200 from (0:inf);
     parameter real l_in = 5e-9 from [0:inf);
     parameter real c_dummy = 150e-15 from [0:inf);
+
+    // input, large signal: once the TIA's output reaches its floor, pd sits
+    // v_floor plus the drop across Rf (r_f) and its clamp, which takes over
+    // past i_clamp with the slope r_clamp; below, once the output reaches its
+    // ceiling, pd sits v_ceiling plus Rf's drop. Each turn is v_turn wide,
+    // the clamp's i_turn wide.
+    parameter real v_floor = 0.2;
+    parameter real v_ceiling = 1.45;
+    parameter real r_f = 1500 from (0:inf);
+    parameter real i_clamp = 350e-6 from (0:inf);
+    parameter real r_clamp = 200 from (0:inf);
+    parameter real i_turn = 150e-6 from (0:inf);
+    parameter real v_turn = 0.05 from (0:inf);
 
     // input-referred noise of the TIA: in_white, and en on the input
     // capacitance with the photodiode's, c_in + c_pd
@@ -69,11 +82,12 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     parameter real r_shunt = 3 from [0:inf);
 
     // offset loop: integrator of the differential output (unity at f_int, DC
-    // gain a_int, sign loop_sign), resting at v_gate0 and held between the
-    // OTA's rails, the gate filter, and the main sink's current against its
-    // gate voltage: a square-law device of beta_s over r_s, vth_s and slope
-    // factor n_s, whose current clips at i_top_s with sharpness m_top_s as
-    // the device leaves saturation. v_os is the output offset.
+    // gain a_int, sign loop_sign), resting at v_gate0 and held at the OTA's
+    // rails, the gate filter, and the main sink's current against its gate
+    // voltage: a square-law device of beta_s over r_s, vth_s and slope
+    // factor n_s, whose current clips with sharpness m_top_s as the device
+    // leaves saturation, at i_top_s with its drain at v_in and in proportion
+    // to its drain below and above. v_os is the output offset.
     parameter real f_int = 1e5 from (0:inf);
     parameter real a_int = 1e4 from (0:inf);
     parameter real loop_sign = 1;
@@ -104,6 +118,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     real w_tia, w_z, w_p, w_hd, w_hd_top, w_gm, w_int, w_gate;
     real i_tia, x, v_lin, v_bent, v_tap, v_in_pa, y_pa, drive, v_od;
     real phi, i_sink, i_sink0, g_s;
+    real i_in, v_loop, v_up, v_down, v_int, i_top;
 
     // smooth max(v, 0) over a width w
     analog function real softplus;
@@ -114,6 +129,15 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
                 softplus = v + w * ln(1 + exp(-v / w));
             else
                 softplus = w * ln(1 + exp(v / w));
+        end
+    endfunction
+
+    // v held hard between v_lo and v_hi, with corners w wide
+    analog function real hold;
+        input v, v_lo, v_hi, w;
+        real v, v_lo, v_hi, w;
+        begin
+            hold = v_lo + softplus(v - v_lo, w) - softplus(v - v_hi, w);
         end
     endfunction
 
@@ -151,10 +175,17 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         w_gate = `M_TWO_PI * f_gate;
         phi = $vt($temperature);
 
-        // input pin
+        // input pin: the loop's R + L, then the static law past the TIA's
+        // output range, as the larger of the loop's and the floor's, the
+        // smaller of the loop's and the ceiling's
+        i_in = V(input_rl) / r_scale;
+        v_loop = v_in + r_in * i_in;
+        v_up = v_floor + r_f * i_in - (r_f - r_clamp) * softplus(i_in - i_clamp, i_turn);
+        v_down = v_ceiling + r_f * i_in;
         I(pd, vss) <+ c_in * ddt(V(pd, vss));
-        I(pd, vss) <+ V(input_rl) / r_scale;
-        I(input_rl) <+ V(pd, vss) - v_in - (r_in * V(input_rl) + l_in * ddt(V(input_rl))) / r_scale;
+        I(pd, vss) <+ i_in;
+        I(input_rl) <+ V(pd, vss) - v_loop - softplus(v_up - v_loop, v_turn)
+            + softplus(v_loop - v_down, v_turn) - l_in * ddt(i_in);
         I(pdr, vss) <+ c_dummy * ddt(V(pdr, vss));
         i_tia = V(input_rl) / r_scale + c_in * ddt(V(pd, vss)) - c_dummy * ddt(V(pdr, vss));
 
@@ -199,16 +230,21 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
 
         v_od = V(outp, outn);
 
-        // offset loop: the integrator, held at the rails by a stiff return,
-        // and the gate filter
-        I(integ) <+ ddt(V(integ)) / w_int + (V(integ) - v_gate0) / a_int - loop_sign * (v_od - v_os);
-        I(integ) <+ 1e3 * (softplus(V(integ) - v_rail_hi, 0.01) - softplus(v_rail_lo - V(integ), 0.01));
-        I(gate) <+ ddt(V(gate)) / w_gate + V(gate) - V(integ);
+        // offset loop: the OTA's output is a_int times its input, held at its
+        // rails; its input follows the output's difference through R_int and
+        // C_int, and while the output is held it winds up towards that
+        // difference, from where it must return before the output leaves
+        // the rail
+        v_int = hold(v_gate0 + a_int * V(ota_in), v_rail_lo, v_rail_hi, 1e-3);
+        I(ota_in) <+ ddt(V(ota_in) + v_int) / w_int + V(ota_in) - loop_sign * (v_od - v_os);
+        I(gate) <+ ddt(V(gate)) / w_gate + V(gate) - v_int;
 
         // main sink: overdrive through the weak-to-strong inversion
         // interpolation, the square law under r_s, then the clip as the device
-        // leaves saturation; it adds to pd the current above its level at rest
-        i_sink = sink_current(V(gate), vth_s, beta_s, r_s, n_s, phi, i_top_s, m_top_s);
+        // leaves saturation, at a ceiling that follows its drain, pd; it adds
+        // to pd the current above its level at rest
+        i_top = i_top_s * softplus(V(pd, vss), 0.01) / v_in;
+        i_sink = sink_current(V(gate), vth_s, beta_s, r_s, n_s, phi, i_top, m_top_s);
         i_sink0 = sink_current(v_gate0, vth_s, beta_s, r_s, n_s, phi, i_top_s, m_top_s);
         I(pd, vss) <+ i_sink - i_sink0;
         g_s = ddx(i_sink, V(gate));

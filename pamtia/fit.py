@@ -69,6 +69,64 @@ def fit_input(frequency, impedance, low=1e7, high=5e9):
     return {"c_in": c_in, "r_in": r_in, "l_in": l_in, "worst": worst}
 
 
+# Input, large signal: the loop's law v_in + r_in i, until the TIA's output
+# reaches its floor (pd then sits v_floor plus the drop across Rf and its
+# clamp) or its ceiling (v_ceiling plus Rf's drop)
+
+def softplus(x, width):
+    x = np.asarray(x, float)
+    return width * np.logaddexp(0.0, x / width)
+
+
+def input_static(current, v_in, r_in, v_floor, v_ceiling, r_f, i_clamp, r_clamp, i_turn, v_turn):
+    current = np.asarray(current, float)
+    loop = v_in + r_in * current
+    up = v_floor + r_f * current - (r_f - r_clamp) * softplus(current - i_clamp, i_turn)
+    down = v_ceiling + r_f * current
+    return loop + softplus(up - loop, v_turn) - softplus(loop - down, v_turn)
+
+
+INPUT_STATIC = ("v_floor", "v_ceiling", "r_f", "i_clamp", "r_clamp", "i_turn", "v_turn")
+
+
+def fit_input_static(current, voltage, v_in, r_in):
+    """The input's voltage against its current over the whole range of overload.
+
+    v_in and r_in are the loop's own, from the operating point and the AC fit.
+    The worst error is in volts.
+    """
+    current = np.asarray(current, float)
+    voltage = np.asarray(voltage, float)
+    if len(current) < 16 or len(current) != len(voltage) or not np.all(np.isfinite(current)) \
+            or not np.all(np.isfinite(voltage)):
+        raise FitError("input static: need at least 16 finite points")
+    if np.min(current) >= 0 or np.max(current) <= 0:
+        raise FitError("input static: the sweep must cross zero")
+    top = np.max(current)
+
+    # r_f and the floor from the top of the sweep, the ceiling from its bottom
+    def unpack(values):
+        v_floor, v_ceiling, r_f, i_clamp, r_clamp, i_turn, v_turn = values
+        return (v_floor, v_ceiling, 1e3 * r_f, top * i_clamp, 1e3 * r_clamp, top * i_turn,
+                v_turn)
+
+    def residual(values):
+        return input_static(current, v_in, r_in, *unpack(values)) - voltage
+
+    # The turn into the floor is held under 50 mV wide, or the fit trades it
+    # against the floor and Rf and ends far from the circuit's values.
+    start = [0.1, v_in + 0.7, 1.5, 0.3, 0.2, 0.05, 0.02]
+    result = least_squares(residual, start,
+                           bounds=([0, v_in, 0.5, 0.01, 0.01, 0.003, 0.002],
+                                   [v_in, 3, 5, 10, 5, 1, 0.05]),
+                           xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    if not result.success:
+        raise FitError(f"input static: fit did not converge ({result.message})")
+    fitted = {name: float(value) for name, value in zip(INPUT_STATIC, unpack(result.x))}
+    fitted["worst"] = float(np.max(np.abs(residual(result.x))))
+    return fitted
+
+
 # TIA: k (1 + s/wz) / ((1 + s/(q w0) + s^2/w0^2) (1 + s/wp))
 
 def tia_response(frequency, k, f0, q, fz, fp):
@@ -318,30 +376,38 @@ def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post, weight=Non
 
 
 # Offset loop's sink: a square-law device under its source resistance, with the
-# weak-to-strong inversion interpolation of its overdrive
+# weak-to-strong inversion interpolation of its overdrive, clipped as it
+# leaves saturation at a ceiling i_top with its drain at the input's level,
+# in proportion to its drain (drain, the drain over that level) elsewhere
 
-def sink_current(gate, vth, beta, r_s, n, i_top, m_top, temperature=300.15):
+def sink_current(gate, vth, beta, r_s, n, i_top, m_top, temperature=300.15, drain=1.0):
     phi = 1.380649e-23 * temperature / 1.602176634e-19
     overdrive = 2 * n * phi * np.logaddexp(0.0, (np.asarray(gate, float) - vth) / (2 * n * phi))
     root = np.sqrt(1 + 2 * beta * r_s * overdrive)
     square_law = beta / 2 * ((root - 1) / (beta * r_s)) ** 2
-    return clip(square_law, i_top, 1.0, m_top)
+    return clip(square_law, i_top * np.asarray(drain, float), 1.0, m_top)
 
 
 SINK = ("vth", "beta", "r_s", "n", "i_top", "m_top")
 
 
-def fit_sink(gate, current, temperature=300.15):
-    """The sink's current against its gate where the loop holds it, to the top of its range."""
+def fit_sink(gate, current, temperature=300.15, drain=None):
+    """The sink's current against its gate where the loop holds it, to the top of its range.
+
+    drain, if given, is each point's drain over the input's level; a second
+    sweep, of the drain with the gate held, shows the ceiling's part in it.
+    """
     gate = np.asarray(gate, float)
     current = np.asarray(current, float)
-    if len(gate) < 8 or len(gate) != len(current) or not np.all(np.isfinite(gate)) \
-            or not np.all(np.isfinite(current)):
+    drain = np.ones_like(gate) if drain is None else np.asarray(drain, float)
+    if len(gate) < 8 or len(gate) != len(current) or len(drain) != len(gate) \
+            or not np.all(np.isfinite(gate)) or not np.all(np.isfinite(current)) \
+            or not np.all(np.isfinite(drain)):
         raise FitError("sink: need at least 8 finite points")
     keep = current > 2e-6
     if np.count_nonzero(keep) < 8:
         raise FitError("sink: fewer than 8 points above 2 uA")
-    gate, current = gate[keep], current[keep]
+    gate, current, drain = gate[keep], current[keep], drain[keep]
     floor = 0.02 * np.max(current)
 
     def unpack(values):
@@ -349,10 +415,12 @@ def fit_sink(gate, current, temperature=300.15):
         return vth, np.exp(log_beta), np.exp(log_r), n, np.exp(log_top), m_top
 
     def residual(values):
-        model = sink_current(gate, *unpack(values), temperature=temperature)
+        model = sink_current(gate, *unpack(values), temperature=temperature, drain=drain)
         return (model - current) / (current + floor)
 
-    start = [np.min(gate) - 0.05, np.log(3e-3), np.log(450.0), 1.4, np.log(1.2 * np.max(current)), 4]
+    at_level = drain <= 1.05
+    ceiling = np.max(current[at_level]) if np.any(at_level) else np.max(current)
+    start = [np.min(gate) - 0.05, np.log(3e-3), np.log(450.0), 1.4, np.log(1.2 * ceiling), 4]
     result = least_squares(residual, start,
                            bounds=([-0.5, np.log(1e-5), 0, 1, np.log(1e-5), 1],
                                    [1.5, 0, np.log(1e5), 3, 0, 40]),
@@ -360,7 +428,7 @@ def fit_sink(gate, current, temperature=300.15):
     if not result.success:
         raise FitError(f"sink: fit did not converge ({result.message})")
     values = unpack(result.x)
-    model = sink_current(gate, *values, temperature=temperature)
+    model = sink_current(gate, *values, temperature=temperature, drain=drain)
     worst = float(np.max(np.abs(model - current) / np.maximum(current, floor)))
     fitted = {name: float(value) for name, value in zip(SINK, values)}
     fitted["worst"] = worst

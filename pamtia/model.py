@@ -43,6 +43,12 @@ SINK_LIMIT = 0.05
 # follow the dip, so the model reads high there.
 HD_WEIGHTS = (0.2, 0.2, 1.0, 1.0)
 DISTORTION_LIMIT_DB = 3.0
+# The input's static law is fitted from the sweep's top down to where pd
+# falls under INPUT_LOW, below which the clamp's junction to the substrate
+# conducts and the sink has left saturation long before; it must hold the
+# block within INPUT_LIMIT.
+INPUT_LOW = 0.25
+INPUT_LIMIT = 0.05
 # The TIA's static curve is fitted to 500 uA each side, the widest swing of
 # the linearity sweep (1 mA pp); at ss_hot the taps fold back past -450 uA,
 # which a monotonic curve cannot follow.
@@ -55,7 +61,8 @@ NOISE_CURRENTS = (0.0, 250e-6, 500e-6)
 # the step runs: 0 to 500 uA at 1 us, settled within 10 mV
 STEP_AT = 1e-6
 SETTLE_BAND = 10e-3
-# the comparison runs beside the step: THD at 600 MHz and at 1 mA pp, noise under light
+# the comparison runs beside the step: THD at 600 MHz and at 1 mA pp, noise
+# under light, and the overload bench's burst
 THD_600 = 600e6
 THD_LARGE = 100e6
 
@@ -215,8 +222,8 @@ def offset_loop(folder, tia_op, temperature):
               "iavg": 0.0}
     noise_files = [f"dcoc_noise_{round(current * 1e6)}.raw" for current in NOISE_CURRENTS]
     run_deck(folder, "dcoc.sp", params,
-             ["dcoc_op.txt", "dcoc_ac.raw", "dcoc_drain.raw", "dcoc_input.raw", "dcoc_sink.raw"]
-             + noise_files)
+             ["dcoc_op.txt", "dcoc_ac.raw", "dcoc_drain.raw", "dcoc_input.raw", "dcoc_sink.raw",
+              "dcoc_ceiling.raw"] + noise_files)
     op = read_prints(folder / "dcoc_op.txt")
     v_os, v_gate0, supply = need(op, ["v(d)", "v(xoff.gate)", "i(vdd)"], "dcoc_op.txt")
 
@@ -248,9 +255,19 @@ def offset_loop(folder, tia_op, temperature):
         raise BenchError("dcoc sink sweep: the loop never ran out, so the sweep shows no ceiling")
     if np.count_nonzero(held) < 20:
         raise BenchError("dcoc sink sweep: the loop holds fewer than 20 points")
-    sink = fit.fit_sink(gate_sweep[held], sink_sweep[held], temperature)
     ota = np.real(sweep["v(ota)"])
     rails = (float(np.min(ota)), float(np.max(ota)))
+
+    # and against its drain, the gate held where the loop has run out above
+    ceiling = load(folder, "dcoc_ceiling.raw")
+    drain = np.real(ceiling[ceiling.names[0]])
+    gate_ceiling = np.real(ceiling["v(xoff.gate)"])
+    if np.max(np.abs(gate_ceiling - rails[1])) > 0.02:
+        raise BenchError("dcoc drain sweep: the gate left the OTA's upper rail")
+    sink = fit.fit_sink(np.concatenate((gate_sweep[held], gate_ceiling)),
+                        np.concatenate((sink_sweep[held], np.real(ceiling["i(vsm)"]))),
+                        temperature,
+                        np.concatenate((np.ones(np.count_nonzero(held)), drain / v_in)))
 
     # the sink's noise under light, each at its transconductance there
     densities, transconductances = [], []
@@ -277,7 +294,8 @@ def tia_block(folder, loop):
         params.update(c_sink=loop["c_sink"], c_pedestal=loop["c_pedestal"],
                       c_loop=loop["c_loop"], r_loop=loop["r_loop"])
     run_deck(folder, "tia.sp", params,
-             ["tia_op.txt", "tia_noise.raw", "tia_ac.raw", "tia_zout.raw", "tia_dc.raw"])
+             ["tia_op.txt", "tia_noise.raw", "tia_ac.raw", "tia_zout.raw", "tia_dc.raw",
+              "tia_input.raw"])
     op = read_prints(folder / "tia_op.txt")
     names = ["v(in)", "v(ref)", "v(outp)", "v(outn)", "v(tap_m)", "v(tap_r)", "i(vdd)"]
     values = dict(zip(names, need(op, names, "tia_op.txt")))
@@ -298,6 +316,13 @@ def tia_block(folder, loop):
     sweep = np.real(static[static.names[0]])
     taps = np.real(static["v(tap_r)"] - static["v(tap_m)"])
 
+    # the input's voltage over the whole range of overload, down to INPUT_LOW
+    wide = load(folder, "tia_input.raw")
+    current = np.real(wide[wide.names[0]])
+    voltage = np.real(wide["v(in)"])
+    under = current[(voltage < INPUT_LOW) & (current < 0)]
+    kept = current > np.max(under) if len(under) else np.ones(len(current), bool)
+
     # the output's harmonics under light, against frequency
     hd_files = [f"tia_hd_{round(f / 1e6)}.raw" for f in HD_FREQUENCIES]
     run_deck(folder, "tia_hd.sp", params, hd_files)
@@ -312,6 +337,7 @@ def tia_block(folder, loop):
     return {
         "op": values, "frequency": frequency, "zin": zin, "zcore": zcore,
         "r_source": r_source, "static": (sweep, taps), "harmonics": np.array(harmonics),
+        "input_static": (current[kept], voltage[kept]),
         "noise": (np.real(noise["frequency"]), np.real(noise["inoise_spectrum"])),
     }
 
@@ -362,6 +388,9 @@ def parameters(tia, postamp, coil, loop):
     high = min(FIT_SPAN * band, 10e9)
 
     source = checked("input", fit.fit_input(frequency, tia["zin"], high=high))
+    op = tia["op"]
+    clamp = checked("input static", fit.fit_input_static(*tia["input_static"], op["v(in)"],
+                                                        source["r_in"]), INPUT_LIMIT)
     stage = checked("tia", fit.fit_tia(frequency, tia["zcore"], high=high))
     post_coil = checked("coil", coil["coil"])
     amplifier = checked("postamp", fit.fit_postamp(
@@ -397,10 +426,10 @@ def parameters(tia, postamp, coil, loop):
                          f"the {OUTPUT_LOAD * 1e15:g} fF load that the bench put on it")
     series = amplifier["r_load"] + post_coil["r_coil"]
     dc_load = series * amplifier["r_pair"] / (series + amplifier["r_pair"])
-    op = tia["op"]
     card = {
         "v_in": op["v(in)"], "c_in": source["c_in"], "r_in": source["r_in"],
         "l_in": source["l_in"], "c_dummy": PHOTODIODE,
+        **{name: clamp[name] for name in fit.INPUT_STATIC},
         "in_white": noise["in_white"], "en": noise["en_c"] / (source["c_in"] + PHOTODIODE),
         "z_tia": stage["k"], "f_tia": stage["f0"], "q_tia": stage["q"], "fz_tia": stage["fz"],
         "fp_tia": stage["fp"],
@@ -435,6 +464,7 @@ def parameters(tia, postamp, coil, loop):
         "postamp_bw_mhz": stage_bandwidth(postamp["frequency"], postamp["gain"]),
         "blocks_bw_mhz": band / 1e6,
         "hd_fit_db": rise["worst_db"],
+        "input_static_fit_mv": clamp["worst"] * 1e3,
         "sink_ceiling_ua": loop["ceiling_ua"],
     }
     return card, fits, stages
@@ -444,8 +474,11 @@ def stage_bandwidth(frequency, response):
     return measure.ac_figures(frequency, response)["bw_mhz"]
 
 
-def model_card(card, vdd):
-    lines = [f".param vdd={spice_number(vdd)}", ".model rx_model rx_frontend"]
+def model_card(card, vdd, temperature):
+    """The card at its corner's supply and temperature; it sets both in the deck that reads it."""
+    celsius = spice_number(temperature - 273.15)
+    lines = [f"* holds for vdd = {spice_number(vdd)} V at {celsius} C", f".param vdd={spice_number(vdd)}",
+             f".temp {celsius}", ".model rx_model rx_frontend"]
     lines += [f"+ {name}={spice_number(value)}" for name, value in card.items()]
     return "\n".join(lines) + "\n"
 
@@ -497,6 +530,12 @@ def compared_runs(folder, prefix):
     noise = load(folder, f"{prefix}_noise_light.raw")
     figures["noise_light_na"] = fit.integrated_noise(np.real(noise["frequency"]),
                                                      np.real(noise["inoise_spectrum"])) * 1e9
+
+    # the overload bench's burst, measured by its own lines
+    run_deck(folder, f"{prefix}_overload.sp", {}, [f"{prefix}_overload.txt"])
+    overload = read_prints(folder / f"{prefix}_overload.txt")
+    figures.update(zip(("pd_peak_v", "recover_us"),
+                       need(overload, ["pd_peak_v", "recover_us"], f"{prefix}_overload.txt")))
     return figures
 
 
@@ -519,10 +558,13 @@ def settling(time, signal, name, bounded=False):
 
 # Bench
 
-def corner_temperature(header):
+def corner_temperature(header, celsius=None):
+    """The corner's temperature in kelvin: SIGNOFF_TEMP where given, which the header must hold."""
     found = re.findall(r"^\.temp\s+(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise BenchError(f"{header}: expected one .temp line, found {len(found)}")
+    if celsius is not None and abs(float(celsius) - float(found[0])) > 1e-9:
+        raise BenchError(f"the corner's temperature {celsius} C is not the header's {found[0]} C")
     return float(found[0]) + 273.15
 
 
@@ -545,9 +587,9 @@ def prepare(folder, header, netlist, osdi):
     shutil.copy(PATTERN, folder / PATTERN.name)
 
 
-def bench(folder, header, netlist, vdd, osdi=OSDI):
+def bench(folder, header, netlist, vdd, osdi=OSDI, celsius=None):
     prepare(folder, header, netlist, osdi)
-    temperature = corner_temperature(header)
+    temperature = corner_temperature(header, celsius)
     first = tia_block(folder, None)
     loop = offset_loop(folder, [first[name] for name in ("v(in)", "v(ref)", "v(outp)", "v(outn)")],
                        temperature)
@@ -555,7 +597,7 @@ def bench(folder, header, netlist, vdd, osdi=OSDI):
     postamp = postamp_block(folder, tia, loop)
     coil = coil_block(folder)
     card, fits, stages = parameters(tia, postamp, coil, loop)
-    (folder / "model.inc").write_text(model_card(card, vdd))
+    (folder / "model.inc").write_text(model_card(card, vdd, temperature))
 
     model = compared_runs(folder, "model")
     real = compared_runs(folder, "front")
@@ -593,6 +635,11 @@ def bench(folder, header, netlist, vdd, osdi=OSDI):
         ("noise_light_error_pct", relative("noise_light_na")),
         ("model_noise_light_na", model["noise_light_na"]),
         ("transistor_noise_light_na", real["noise_light_na"]),
+        ("recover_error_pct", relative("recover_us")),
+        ("model_recover_us", model["recover_us"]),
+        ("transistor_recover_us", real["recover_us"]),
+        ("model_pd_peak_v", model["pd_peak_v"]),
+        ("transistor_pd_peak_v", real["pd_peak_v"]),
     ]
     figures += list(stages.items())
     figures += [(f"fit_{name}_pct", worst * 100) for name, worst in fits.items()]
@@ -605,6 +652,8 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"),
+                        help="the corner's temperature in C; the header's .temp if not given")
     parser.add_argument("--osdi", default=str(OSDI))
     args = parser.parse_args(argv)
 
@@ -614,7 +663,7 @@ def main(argv=None):
         return 2
     try:
         figures, card = bench(Path(args.dir), Path(args.header), Path(args.netlist), args.vdd,
-                              Path(args.osdi))
+                              Path(args.osdi), args.temp)
     except (BenchError, fit.FitError, measure.MeasureError, rawfile.RawFileError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

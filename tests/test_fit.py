@@ -128,6 +128,52 @@ def test_sink_gives_back_its_square_law_and_ceiling():
     assert found["worst"] < 1e-6
 
 
+def test_sink_ceiling_follows_its_drain():
+    known = {"vth": 0.6, "beta": 16e-3, "r_s": 530.0, "n": 1.25, "i_top": 1.3e-3, "m_top": 6.6}
+    values = [known[name] for name in fit.SINK]
+    gate = np.linspace(0.55, 1.8, 126)
+    drain = np.linspace(0.1, 2.0, 96)
+    current = np.concatenate((fit.sink_current(gate, *values),
+                              fit.sink_current(1.8, *values, drain=drain)))
+    found = fit.fit_sink(np.concatenate((gate, np.full(drain.shape, 1.8))), current,
+                         drain=np.concatenate((np.ones(gate.shape), drain)))
+    close(found, known, 1e-3)
+
+    # with the drain at a tenth of the input's level the sink carries a tenth of its ceiling
+    assert fit.sink_current(1.8, *values, drain=0.1) == pytest.approx(1.3e-4, rel=0.01)
+
+
+INPUT = {"v_floor": 0.23, "v_ceiling": 1.44, "r_f": 1560.0, "i_clamp": 350e-6, "r_clamp": 190.0,
+         "i_turn": 160e-6, "v_turn": 0.03}
+
+
+def test_input_static_gives_back_floor_ceiling_and_clamp():
+    current = np.linspace(-0.7e-3, 3e-3, 371)
+    voltage = fit.input_static(current, 0.706, 150.0, **INPUT)
+    found = fit.fit_input_static(current, voltage, 0.706, 150.0)
+    close(found, INPUT, 0.02)
+    assert found["worst"] < 1e-4
+
+
+def test_input_static_holds_the_loop_law_near_rest():
+    # the operating point and the small-signal input are the loop's
+    current = np.array([-1e-6, 0.0, 1e-6])
+    voltage = fit.input_static(current, 0.706, 150.0, **INPUT)
+    assert voltage[1] == pytest.approx(0.706, abs=1e-6)
+    assert (voltage[2] - voltage[0]) / 2e-6 == pytest.approx(150.0, rel=1e-3)
+
+
+def test_input_static_without_a_clamp_keeps_rf():
+    # the extraction before the clamp is drawn: the floor plus Rf's drop alone
+    current = np.linspace(-0.7e-3, 3e-3, 371)
+    known = dict(INPUT, i_clamp=1.0)
+    voltage = fit.input_static(current, 0.706, 150.0, **known)
+    found = fit.fit_input_static(current, voltage, 0.706, 150.0)
+    assert found["worst"] < 5e-3
+    assert found["r_f"] == pytest.approx(1560.0, rel=0.02)
+    assert found["i_clamp"] > 3e-3
+
+
 def test_sink_transconductance_is_the_slope():
     known = {"vth": 0.6, "beta": 16e-3, "r_s": 530.0, "n": 1.25, "i_top": 1.3e-3, "m_top": 6.6}
     values = [known[name] for name in fit.SINK]

@@ -76,7 +76,8 @@ def fake_ngspice(behaviour):
         folder = Path(cwd)
         if behaviour == "garbled":
             (folder / "tia_op.txt").write_text("v(in) = nan-ish\n")
-            for name in ("tia_noise.raw", "tia_ac.raw", "tia_zout.raw", "tia_dc.raw"):
+            for name in ("tia_noise.raw", "tia_ac.raw", "tia_zout.raw", "tia_dc.raw",
+                         "tia_input.raw"):
                 (folder / name).write_text("not a raw file\n")
         elif behaviour == "crash":
             stdout.write("Error: no such vector v(xcore.tap_m)\n")

@@ -125,3 +125,39 @@ def test_model_bandwidth_follows_its_output_load(tmp_path):
 
     # the transistors lose 22 % at tt
     assert bandwidth["200f"] < 0.9 * bandwidth["100f"]
+
+
+# Overload
+
+def test_integrator_holds_at_its_rail_and_winds_up_under_overload(tmp_path):
+    folder = compile_model((ROOT / "model" / "rx_frontend.va").read_text(), tmp_path / "model")
+    deck = (model.DECKS / "model_overload.sp").read_text()
+    deck = slipped(deck, "write model_overload.raw v(outp) v(outn) v(pd)",
+                   "write model_overload.raw v(outp) v(outn) v(pd) v(nfront#gate)")
+    deck = slipped(deck, ".save v(outp) v(outn) v(pd) v(light)",
+                   ".save v(outp) v(outn) v(pd) v(light) v(nfront#gate)")
+    (folder / "model_overload.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "model_overload.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    figures = model.read_prints(folder / "model_overload.txt")
+    plot = model.load(folder, "model_overload.raw")
+    time = np.real(plot["time"])
+    gate = np.real(plot["v(nfront#gate)"])
+    rail = float(re.search(r"v_rail_hi=(\S+)", CARD.read_text()).group(1))
+
+    # 2 mA against a sink that tops out near 1.3 mA at tt: the gate sits on
+    # the OTA's rail, within a millivolt, as the transistors' does
+    lit = (time > 6e-6) & (time < 11e-6)
+    assert np.max(np.abs(gate[lit] - rail)) < 1e-3
+
+    # After the light, the OTA's input must first return from where it wound
+    # up, as R_int and C_int take it, before the gate leaves the rail
+    # (the transistors' leaves about 0.9 us after the light at tt).
+    left = time[(time > 11.2e-6) & (gate < rail - 0.01)][0]
+    assert 0.4e-6 < left - 11.2e-6 < 2e-6
+
+    # the clamp holds the input near the transistors' 1.13 V, and the loop recovers
+    assert 1.0 < figures["pd_peak_v"] < 1.25
+    assert figures["recover_us"] < 10

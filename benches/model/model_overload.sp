@@ -1,0 +1,42 @@
+Model run: the overload bench's 2 mA burst held 10 us from the dark, on the behavioural model
+.param iburst=2m ton=1u tlit=10u tedge=200p
+.include model.inc
+
+Vdd vdd 0 {vdd}
+Vpdk pdk 0 {vdd}
+
+* photodiode: photocurrent, capacitance and junction, as in benches/overload.sp
+Ipd pdk pd pwl(0 0 {ton} 0 {ton+tedge} {iburst} {ton+tlit} {iburst} {ton+tlit+tedge} 0)
+Cpd pd pdk 150f
+Dpd pd pdk dpd
+.model dpd d is=1e-14 n=1.0 rs=5 cjo=0
+
+* light marker, 1 while lit
+Vlight light 0 pwl(0 0 {ton} 0 {ton+tedge} 1 {ton+tlit} 1 {ton+tlit+tedge} 0)
+
+Nfront vdd 0 pd pdk outp outn rx_model c_pd=150f
+Cop outp 0 100f
+Con outn 0 100f
+
+.save v(outp) v(outn) v(pd) v(light)
+
+* the overload bench's run and measures
+.control
+pre_osdi rx_frontend.osdi
+tran 2n 36u
+let offset = v(outp) - v(outn)
+let last = length(time) - 1
+meas tran t_on when v(light)=0.5 rise=1
+meas tran t_off when v(light)=0.5 fall=1
+meas tran offset_before find offset at=0.9u
+let error = abs(offset - offset_before)
+let pd_peak_v = vecmax((time ge t_on)*(time le t_off + 1n)*v(pd))
+let outside = (error gt 0.01) and (time gt t_off)
+let recover_us = (vecmax(outside*time) - t_off)*1e6
+if error[last] gt 0.01
+  let recover_us = (time[last] - t_off)*1e6
+end
+print pd_peak_v recover_us > model_overload.txt
+write model_overload.raw v(outp) v(outn) v(pd)
+.endc
+.end
