@@ -37,7 +37,9 @@ BELOW_ZERO = "not run: the trough would take the photocurrent below zero"
 # Transistor points on the sweep at each corner, extracted core: the thd row's
 # bench of signoff/tia.toml at its own point, and its deck as thd_points of
 # benches/records/model_records.toml at 500 and 1000 uA pp around 500 uA, the
-# sweep's top. A model point more than DISAGREE_DB off is written down beside it.
+# sweep's top. THD comes from each log, HD2 and HD3 from the thd.raw that each
+# run leaves in its folder. A model point more than DISAGREE_DB off is written
+# down beside it.
 TRANSISTOR_POINTS = (
     (250, 200, "thd.log", "thd", "iavg=0.00025"),
     (500, 500, "thd_points.log", "thd_points", "iavg=500u ipp=500u"),
@@ -151,7 +153,15 @@ def eye(cards, corners, out):
     return all(row["status"] == "run" for row in rows)
 
 
-LINEARITY_FIELDS = ["corner", "iavg_ua", "amplitude_ua_pp", "status", "thd_dbc", "zt_ohm"]
+LINEARITY_FIELDS = ["corner", "iavg_ua", "amplitude_ua_pp", "status", "thd_dbc", "hd2_dbc",
+                    "hd3_dbc", "zt_ohm"]
+
+
+def harmonics(time, signal):
+    """THD, HD2 and HD3 at F0 over the last four periods, in dBc."""
+    return {"thd_dbc": measure.thd_dbc(time, signal, F0),
+            "hd2_dbc": measure.harmonic_dbc(time, signal, F0, 2),
+            "hd3_dbc": measure.harmonic_dbc(time, signal, F0, 3)}
 
 
 def run_point(cards, corner, folder, iavg, amplitude):
@@ -159,8 +169,7 @@ def run_point(cards, corner, folder, iavg, amplitude):
     (folder / "params.inc").write_text(f".param iavg={iavg}u ipp={amplitude}u\n")
     time, signal = ngspice(folder, LINEARITY_DECK, "model_linearity.raw")
     peak = measure.fundamental_amplitude(time, signal, F0)
-    return {"thd_dbc": measure.thd_dbc(time, signal, F0),
-            "zt_ohm": peak / (amplitude * 1e-6 / 2)}
+    return {**harmonics(time, signal), "zt_ohm": peak / (amplitude * 1e-6 / 2)}
 
 
 def linearity(cards, corners, out):
@@ -180,7 +189,8 @@ def linearity(cards, corners, out):
                     row.update(run_point(cards, corner, out / corner / f"iavg{iavg}_ipp{amplitude}",
                                          iavg, amplitude))
                     row["status"] = "run"
-                    print(f"{where}: thd_dbc={row['thd_dbc']:.6g}, zt_ohm={row['zt_ohm']:.6g}",
+                    print(f"{where}: " + ", ".join(f"{name}={row[name]:.6g}" for name in
+                                                   ("thd_dbc", "hd2_dbc", "hd3_dbc", "zt_ohm")),
                           flush=True)
                 except (RunError, OSError, rawfile.RawFileError, measure.MeasureError) as error:
                     row["status"] = failure(error)
@@ -259,6 +269,19 @@ def eye_tables(records, corners, command, doc):
     (doc / "model_eye.rst").write_text("".join(text))
 
 
+def transistor_harmonics(records, log, bench, corner, condition):
+    """HD2 and HD3 from the thd.raw that a transistor point's run left in its folder."""
+    name = "_".join([corner] + condition.replace("=", "_").split())
+    path = records / "model" / Path(log).stem / "spec" / bench / name / "thd.raw"
+    plot = rawfile.load(path)
+    figures = harmonics(np.real(plot["time"]), np.real(plot["v(outp)"] - plot["v(outn)"]))
+    return figures["hd2_dbc"], figures["hd3_dbc"]
+
+
+def dbc(text):
+    return f"{float(text):.3f}" if text not in (None, "") else ""
+
+
 def linearity_tables(records, corners, command, doc):
     line_log = Log(records / "model" / "linearity.log")
     points = read_csv(records / "model_linearity" / "points.csv")
@@ -273,10 +296,11 @@ def linearity_tables(records, corners, command, doc):
             for amplitude in AMPLITUDES_UA_PP:
                 row = found.get((corner, iavg, amplitude))
                 record = {"amplitude_ua_pp": amplitude, "iavg_ua": iavg, "corner": corner,
-                          "thd_dbc": "", "gain_compression_db": "",
+                          "thd_dbc": "", "hd2_dbc": "", "hd3_dbc": "", "gain_compression_db": "",
                           "status": row["status"] if row else "not run: missing from the sweep"}
                 if row and row["status"] == "run":
-                    record["thd_dbc"] = f"{float(row['thd_dbc']):.3f}"
+                    for name in ("thd_dbc", "hd2_dbc", "hd3_dbc"):
+                        record[name] = dbc(row.get(name))
                     if reference and reference["status"] == "run":
                         ratio = float(row["zt_ohm"]) / float(reference["zt_ohm"])
                         record["gain_compression_db"] = f"{20 * math.log10(ratio):.4f}"
@@ -284,7 +308,8 @@ def linearity_tables(records, corners, command, doc):
                         record["status"] = "run, no 50 uA pp reference for the compression"
                 records_out.append(record)
 
-    fields = ["amplitude_ua_pp", "iavg_ua", "corner", "thd_dbc", "gain_compression_db", "status"]
+    fields = ["amplitude_ua_pp", "iavg_ua", "corner", "thd_dbc", "hd2_dbc", "hd3_dbc",
+              "gain_compression_db", "status"]
     with open(doc / "model_linearity.csv", "w", newline="") as handle:
         handle.write("# " + header_line("", command).strip() + "\n")
         writer = csv.DictWriter(handle, fieldnames=fields, lineterminator="\n")
@@ -298,23 +323,34 @@ def linearity_tables(records, corners, command, doc):
             figure = logs[log].figure(bench, corner, "thd_dbc", condition)
             model = found.get((corner, iavg, amplitude))
             record = {"corner": corner, "amplitude_ua_pp": amplitude, "iavg_ua": iavg,
-                      "thd_dbc": f"{float(figure):.3f}" if figure else "",
-                      "model_thd_dbc": "", "difference_db": "", "source": "extracted core",
+                      "thd_dbc": dbc(figure), "hd2_dbc": "", "hd3_dbc": "",
+                      "model_thd_dbc": "", "model_hd2_dbc": "", "model_hd3_dbc": "",
+                      "difference_db": "", "source": "extracted core",
                       "status": "run" if figure else "failed: no figure in the log", "note": ""}
+            if figure:
+                try:
+                    hd2, hd3 = transistor_harmonics(records, log, bench, corner, condition)
+                    record["hd2_dbc"], record["hd3_dbc"] = f"{hd2:.3f}", f"{hd3:.3f}"
+                except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
+                    record["note"] = " ".join(f"no HD2 or HD3: {error}".split())
             if model and model["status"] == "run":
-                record["model_thd_dbc"] = f"{float(model['thd_dbc']):.3f}"
+                for name in ("thd_dbc", "hd2_dbc", "hd3_dbc"):
+                    record[f"model_{name}"] = dbc(model.get(name))
                 if figure:
                     difference = float(model["thd_dbc"]) - float(figure)
                     record["difference_db"] = f"{difference:.2f}"
                     if abs(difference) > DISAGREE_DB:
-                        record["note"] = (f"the model is {abs(difference):.1f} dB "
-                                            f"{'above' if difference > 0 else 'below'} the "
-                                            f"transistors, more than {DISAGREE_DB:g} dB")
+                        note = (f"the model is {abs(difference):.1f} dB "
+                                f"{'above' if difference > 0 else 'below'} the "
+                                f"transistors, more than {DISAGREE_DB:g} dB")
+                        record["note"] = "; ".join(filter(None, (record["note"], note)))
             transistor.append(record)
     with open(doc / "transistor_thd.csv", "w", newline="") as handle:
         handle.write("# " + header_line("", command).strip() + "\n")
         writer = csv.DictWriter(handle, fieldnames=["corner", "amplitude_ua_pp", "iavg_ua",
-                                                    "thd_dbc", "model_thd_dbc", "difference_db",
+                                                    "thd_dbc", "hd2_dbc", "hd3_dbc",
+                                                    "model_thd_dbc", "model_hd2_dbc",
+                                                    "model_hd3_dbc", "difference_db",
                                                     "source", "status", "note"],
                                 lineterminator="\n")
         writer.writeheader()
@@ -326,6 +362,8 @@ def linearity_tables(records, corners, command, doc):
     by_point = {(row["corner"], row["iavg_ua"], row["amplitude_ua_pp"]): row
                 for row in records_out}
     for title, name, digits in (("THD of the model at 100 MHz (dBc)", "thd_dbc", 1),
+                                ("HD2 of the model at 100 MHz (dBc)", "hd2_dbc", 1),
+                                ("HD3 of the model at 100 MHz (dBc)", "hd3_dbc", 1),
                                 ("Gain compression of the model at 100 MHz against 50 uA pp "
                                  "at the same average (dB)", "gain_compression_db", 2)):
         cells = []
@@ -340,8 +378,10 @@ def linearity_tables(records, corners, command, doc):
                         line.append(value(row[name], digits))
                     elif row["status"].startswith("failed"):
                         line.append("failed")
-                    else:
+                    elif name == "gain_compression_db":
                         line.append("no reference")
+                    else:
+                        line.append("not printed")
                 cells.append(line)
         text.append(title + "\n\n")
         text.append(table(["iavg (uA)", "Amplitude (uA pp)"] + corners, cells) + "\n")
@@ -356,14 +396,18 @@ def linearity_tables(records, corners, command, doc):
                 "zero:\n\n" + literal(lines))
     text.append(failures_text(records_out, lambda row: (
         f"{row['corner']}, {row['iavg_ua']} uA, {row['amplitude_ua_pp']} uA pp")))
-    cells = [[row["corner"], row["iavg_ua"], row["amplitude_ua_pp"], row["thd_dbc"] or "failed",
-              row["model_thd_dbc"] or "failed", row["difference_db"],
+    cells = [[row["corner"], row["iavg_ua"], row["amplitude_ua_pp"],
+              row["thd_dbc"] or "failed", row["model_thd_dbc"] or "failed",
+              row["hd2_dbc"] or "none", row["model_hd2_dbc"] or "none",
+              row["hd3_dbc"] or "none", row["model_hd3_dbc"] or "none", row["difference_db"],
               row["note"] if row["status"] == "run" else row["status"]]
              for row in transistor]
-    text.append("THD at 100 MHz, transistors (extracted core) against the model, three points "
-                "of the sweep at each corner\n\n")
-    text.append(table(["Corner", "iavg (uA)", "Amplitude (uA pp)", "Transistors (dBc)",
-                       "Model (dBc)", "Model - transistors (dB)", "Note"], cells))
+    text.append("THD, HD2 and HD3 at 100 MHz, transistors (extracted core) against the model, "
+                "three points of the sweep at each corner\n\n")
+    text.append(table(["Corner", "iavg (uA)", "Amplitude (uA pp)", "THD, transistors (dBc)",
+                       "THD, model (dBc)", "HD2, transistors (dBc)", "HD2, model (dBc)",
+                       "HD3, transistors (dBc)", "HD3, model (dBc)",
+                       "THD, model - transistors (dB)", "Note"], cells))
     (doc / "model_linearity.rst").write_text("".join(text))
 
 
