@@ -83,7 +83,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
 
     // offset loop: integrator of the differential output (unity at f_int, DC
     // gain a_int, sign loop_sign), resting at v_gate0 and held at the OTA's
-    // rails, the gate filter, and the main sink's current against its gate
+    // rails, at the top by an anti-windup where anti_windup is 1, the gate filter, and the main sink's current against its gate
     // voltage: a square-law device of beta_s over r_s, vth_s and slope
     // factor n_s, whose current clips with sharpness m_top_s as the device
     // leaves saturation, at i_top_s with its drain at v_in and in proportion
@@ -95,6 +95,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     parameter real v_gate0 = 0.65;
     parameter real v_rail_hi = 1.8;
     parameter real v_rail_lo = 0;
+    parameter real anti_windup = 0 from [0:1];
     parameter real vth_s = 0.5;
     parameter real beta_s = 5e-3 from (0:inf);
     parameter real r_s = 450 from (0:inf);
@@ -234,9 +235,11 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         // rails; its input follows the output's difference through R_int and
         // C_int, and while the output is held it winds up towards that
         // difference, from where it must return before the output leaves
-        // the rail
+        // the rail. An anti-windup instead draws on the input once the output
+        // reaches the top, so the input stays put and the output leaves at once.
         v_int = hold(v_gate0 + a_int * V(ota_in), v_rail_lo, v_rail_hi, 1e-3);
         I(ota_in) <+ ddt(V(ota_in) + v_int) / w_int + V(ota_in) - loop_sign * (v_od - v_os);
+        I(ota_in) <+ anti_windup * 1e3 * softplus(v_gate0 + a_int * V(ota_in) - v_rail_hi, 1e-3);
         I(gate) <+ ddt(V(gate)) / w_gate + V(gate) - v_int;
 
         // main sink: overdrive through the weak-to-strong inversion

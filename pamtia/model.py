@@ -53,6 +53,9 @@ INPUT_LIMIT = 0.05
 # the linearity sweep (1 mA pp); at ss_hot the taps fold back past -450 uA,
 # which a monotonic curve cannot follow.
 STATIC_SPAN = 500e-6
+# An OTA input difference under this share of the drive at the integrator's
+# top means that an anti-windup holds it there.
+WINDUP_SHARE = 0.1
 # the TIA's distortion runs: 200 uA pp around 250 uA at these frequencies
 HD_FREQUENCIES = (30e6, 100e6, 300e6, 600e6)
 HD_AMPLITUDE = 100e-6
@@ -255,15 +258,22 @@ def offset_loop(folder, tia_op, temperature):
         raise BenchError("dcoc sink sweep: the loop never ran out, so the sweep shows no ceiling")
     if np.count_nonzero(held) < 20:
         raise BenchError("dcoc sink sweep: the loop holds fewer than 20 points")
+    # where int reaches past the sink's ceiling, against the output's
+    # difference that drives it there, and the OTA's input difference, which
+    # winds up unless an anti-windup holds it
     ota = np.real(sweep["v(ota)"])
-    rails = (float(np.min(ota)), float(np.max(ota)))
+    past = ~held & (light > 0)
+    if np.count_nonzero(past) < 2:
+        raise BenchError("dcoc sink sweep: fewer than 2 points past the ceiling")
+    order = np.argsort(np.real(sweep["v(d)"])[past])
+    reach = {"drive": np.real(sweep["v(d)"])[past][order], "ota": ota[past][order],
+             "input": np.real(sweep["v(xoff.inp_i)"] - sweep["v(xoff.inn_i)"])[past][order],
+             "bottom": float(np.min(ota))}
 
-    # and against its drain, the gate held where the loop has run out above
+    # and against its drain, with the loop run out
     ceiling = load(folder, "dcoc_ceiling.raw")
     drain = np.real(ceiling[ceiling.names[0]])
     gate_ceiling = np.real(ceiling["v(xoff.gate)"])
-    if np.max(np.abs(gate_ceiling - rails[1])) > 0.02:
-        raise BenchError("dcoc drain sweep: the gate left the OTA's upper rail")
     sink = fit.fit_sink(np.concatenate((gate_sweep[held], gate_ceiling)),
                         np.concatenate((sink_sweep[held], np.real(ceiling["i(vsm)"]))),
                         temperature,
@@ -281,7 +291,7 @@ def offset_loop(folder, tia_op, temperature):
     return {
         "v_os": v_os, "v_gate0": v_gate0, "i_loop": -supply, "c_sink": c_sink,
         "c_pedestal": c_pedestal, "c_loop": c_loop, "r_loop": 1 / max(g_loop, 1e-12),
-        "integrator": integrator, "sink": sink, "rails": rails, "sink_noise": sink_noise,
+        "integrator": integrator, "sink": sink, "reach": reach, "sink_noise": sink_noise,
         "ceiling_ua": float(np.max(sink_sweep)) * 1e6,
     }
 
@@ -410,6 +420,16 @@ def parameters(tia, postamp, coil, loop):
         return curve_of(post_curve)(curve_of(tia_curve)(x))
 
     static_hd2, _ = fit.harmonics_db(chain, HD_AMPLITUDE)
+
+    # The integrator's top: where int sits in the offset loop's run with the
+    # output's difference at its clip, as overload drives it. An anti-windup
+    # holds the OTA's inputs together there; without one they wind up to the
+    # whole drive.
+    reach = loop["reach"]
+    clipped = float(chain(1.0))
+    top = float(np.interp(clipped, reach["drive"], reach["ota"]))
+    wound = float(np.interp(clipped, reach["drive"], reach["input"]))
+    anti_windup = 1.0 if abs(wound) < WINDUP_SHARE * abs(clipped) else 0.0
     rise = fit.fit_distortion(HD_FREQUENCIES, tia["harmonics"][:, 0], static_hd2, tia_curve["k2"],
                               post_curve["k2"] * tia_curve["a0"], HD_WEIGHTS)
     if rise["worst_db"] > DISTORTION_LIMIT_DB:
@@ -445,7 +465,8 @@ def parameters(tia, postamp, coil, loop):
         "c_coil": post_coil["c_coil"], "r_shunt": post_coil["r_shunt"],
         "f_int": integrator["f_int"], "a_int": integrator["a_int"],
         "loop_sign": integrator["sign"], "f_gate": integrator["f_gate"],
-        "v_gate0": loop["v_gate0"], "v_rail_lo": loop["rails"][0], "v_rail_hi": loop["rails"][1],
+        "v_gate0": loop["v_gate0"], "v_rail_lo": reach["bottom"], "v_rail_hi": top,
+        "anti_windup": anti_windup,
         "vth_s": sink["vth"], "beta_s": sink["beta"], "r_s": sink["r_s"], "n_s": sink["n"],
         "i_top_s": sink["i_top"], "m_top_s": sink["m_top"], "v_os": loop["v_os"],
         "in_sink0": sink_noise["in_sink0"], "gamma_s": sink_noise["gamma_s"],
@@ -465,6 +486,8 @@ def parameters(tia, postamp, coil, loop):
         "blocks_bw_mhz": band / 1e6,
         "hd_fit_db": rise["worst_db"],
         "input_static_fit_mv": clamp["worst"] * 1e3,
+        "output_clip_v": clipped,
+        "ota_input_wound_mv": wound * 1e3,
         "sink_ceiling_ua": loop["ceiling_ua"],
     }
     return card, fits, stages

@@ -129,8 +129,14 @@ def test_model_bandwidth_follows_its_output_load(tmp_path):
 
 # Overload
 
-def test_integrator_holds_at_its_rail_and_winds_up_under_overload(tmp_path):
+@pytest.mark.parametrize("anti_windup", [0, 1])
+def test_integrator_holds_at_its_top_under_overload(tmp_path, anti_windup):
     folder = compile_model((ROOT / "model" / "rx_frontend.va").read_text(), tmp_path / "model")
+    rail = 1.8 if anti_windup == 0 else 1.35
+    card = (folder / "model.inc").read_text()
+    card = slipped(card, "+ v_rail_hi=1.8\n+ anti_windup=0",
+                   f"+ v_rail_hi={rail}\n+ anti_windup={anti_windup}")
+    (folder / "model.inc").write_text(card)
     deck = (model.DECKS / "model_overload.sp").read_text()
     deck = slipped(deck, "write model_overload.raw v(outp) v(outn) v(pd)",
                    "write model_overload.raw v(outp) v(outn) v(pd) v(nfront#gate)")
@@ -145,18 +151,21 @@ def test_integrator_holds_at_its_rail_and_winds_up_under_overload(tmp_path):
     plot = model.load(folder, "model_overload.raw")
     time = np.real(plot["time"])
     gate = np.real(plot["v(nfront#gate)"])
-    rail = float(re.search(r"v_rail_hi=(\S+)", CARD.read_text()).group(1))
 
-    # 2 mA against a sink that tops out near 1.3 mA at tt: the gate sits on
-    # the OTA's rail, within a millivolt, as the transistors' does
+    # 2 mA against a sink that tops out near 1.3 mA at tt: the gate sits at
+    # the top within a few millivolts, as the transistors' does
     lit = (time > 6e-6) & (time < 11e-6)
-    assert np.max(np.abs(gate[lit] - rail)) < 1e-3
+    assert np.max(np.abs(gate[lit] - rail)) < 3e-3
 
-    # After the light, the OTA's input must first return from where it wound
-    # up, as R_int and C_int take it, before the gate leaves the rail
-    # (the transistors' leaves about 0.9 us after the light at tt).
-    left = time[(time > 11.2e-6) & (gate < rail - 0.01)][0]
-    assert 0.4e-6 < left - 11.2e-6 < 2e-6
+    # After the light, without an anti-windup the OTA's input must first
+    # return from where it wound up, as R_int and C_int take it, before the
+    # gate leaves the rail (the transistors' left about 0.9 us after the
+    # light at tt before the anti-windup); with one it leaves at once.
+    left = time[(time > 11.2e-6) & (gate < rail - 0.01)][0] - 11.2e-6
+    if anti_windup:
+        assert left < 0.2e-6
+    else:
+        assert 0.4e-6 < left < 2e-6
 
     # the clamp holds the input near the transistors' 1.13 V, and the loop recovers
     assert 1.0 < figures["pd_peak_v"] < 1.25

@@ -74,7 +74,7 @@ setplot previous
 write dcoc_noise_500.raw onoise_spectrum
 * the sink's current against its gate, from below no light to past its ceiling
 dc Viavg -100u 2m 10u
-write dcoc_sink.raw v(xoff.gate) i(Vsm) i(Vrm) v(d) v(ota)
+write dcoc_sink.raw v(xoff.gate) i(Vsm) i(Vrm) v(d) v(ota) v(xoff.inp_i) v(xoff.inn_i)
 * the sink's current against its drain, with 2 mA of light holding its gate
 * at the OTA's upper rail
 alter Viavg dc = 2m
