@@ -83,11 +83,12 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
 
     // offset loop: integrator of the differential output (unity at f_int, DC
     // gain a_int, sign loop_sign), resting at v_gate0 and held at the OTA's
-    // rails, at the top by an anti-windup where anti_windup is 1, the gate filter, and the main sink's current against its gate
-    // voltage: a square-law device of beta_s over r_s, vth_s and slope
-    // factor n_s, whose current clips with sharpness m_top_s as the device
-    // leaves saturation, at i_top_s with its drain at v_in and in proportion
-    // to its drain below and above. v_os is the output offset.
+    // rails, the top set by an anti-windup where anti_windup is 1; the gate
+    // filter; and the main sink's current against its gate voltage: a
+    // square-law device of beta_s over r_s, vth_s and slope factor n_s, whose
+    // current clips with sharpness m_top_s as the device leaves saturation,
+    // at i_top_s with its drain at v_in and in proportion to its drain below
+    // and above. v_os is the output offset.
     parameter real f_int = 1e5 from (0:inf);
     parameter real a_int = 1e4 from (0:inf);
     parameter real loop_sign = 1;
@@ -188,7 +189,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         I(input_rl) <+ V(pd, vss) - v_loop - softplus(v_up - v_loop, v_turn)
             + softplus(v_loop - v_down, v_turn) - l_in * ddt(i_in);
         I(pdr, vss) <+ c_dummy * ddt(V(pdr, vss));
-        i_tia = V(input_rl) / r_scale + c_in * ddt(V(pd, vss)) - c_dummy * ddt(V(pdr, vss));
+        i_tia = i_in + c_in * ddt(V(pd, vss)) - c_dummy * ddt(V(pdr, vss));
 
         // TIA input-referred noise; the en term is a current density of
         // en w (c_in + c_pd), a spectrum rising as f^2

@@ -95,7 +95,8 @@ def postamp_inputs(text):
         if inside and fields and fields[0][0] in "xX":
             for position, node in enumerate(fields[1:5], 1):
                 if node in ports and (position != 2 or "nfet" not in line):
-                    raise BenchError(f"{POSTAMP} input {node} reaches more than a gate: {line.strip()}")
+                    raise BenchError(f"{POSTAMP} input {node} reaches more than a gate: "
+                                     f"{line.strip()}")
     if ports is None:
         raise BenchError(f"netlist has no {POSTAMP} subcircuit")
     return ports
@@ -430,6 +431,7 @@ def parameters(tia, postamp, coil, loop):
     top = float(np.interp(clipped, reach["drive"], reach["ota"]))
     wound = float(np.interp(clipped, reach["drive"], reach["input"]))
     anti_windup = 1.0 if abs(wound) < WINDUP_SHARE * abs(clipped) else 0.0
+
     rise = fit.fit_distortion(HD_FREQUENCIES, tia["harmonics"][:, 0], static_hd2, tia_curve["k2"],
                               post_curve["k2"] * tia_curve["a0"], HD_WEIGHTS)
     if rise["worst_db"] > DISTORTION_LIMIT_DB:
@@ -500,8 +502,8 @@ def stage_bandwidth(frequency, response):
 def model_card(card, vdd, temperature):
     """The card at its corner's supply and temperature; it sets both in the deck that reads it."""
     celsius = spice_number(temperature - 273.15)
-    lines = [f"* holds for vdd = {spice_number(vdd)} V at {celsius} C", f".param vdd={spice_number(vdd)}",
-             f".temp {celsius}", ".model rx_model rx_frontend"]
+    lines = [f"* holds for vdd = {spice_number(vdd)} V at {celsius} C",
+             f".param vdd={spice_number(vdd)}", f".temp {celsius}", ".model rx_model rx_frontend"]
     lines += [f"+ {name}={spice_number(value)}" for name, value in card.items()]
     return "\n".join(lines) + "\n"
 
@@ -626,6 +628,8 @@ def bench(folder, header, netlist, vdd, osdi=OSDI, celsius=None):
     real = compared_runs(folder, "front")
 
     def relative(name):
+        if real[name] <= 0:
+            raise BenchError(f"the transistors' {name} is {real[name]:g}, no reference")
         return abs(model[name] / real[name] - 1) * 100
 
     figures = [

@@ -69,8 +69,8 @@ def test_a_card_without_its_temperature_fails(tmp_path, capsys):
 def test_each_copied_card_names_its_temperature(tmp_path):
     (tmp_path / "runs").mkdir()
     folder = cards_folder(tmp_path / "runs", CARD.read_text().replace(".temp 27", ".temp 100"))
-    assert model_cards.main([str(folder), "--source", "a test", "--out", str(tmp_path / "cards.rst"),
-                             "--cards", str(tmp_path / "cards")]) == 0
+    assert model_cards.main([str(folder), "--source", "a test", "--out",
+                             str(tmp_path / "cards.rst"), "--cards", str(tmp_path / "cards")]) == 0
     first, *rest = (tmp_path / "cards" / "rx_model_ss_hot.inc").read_text().splitlines()
     assert "the model card at ss_hot, for 100 C, which its .temp line sets" in first
     assert ".temp 100" in rest
