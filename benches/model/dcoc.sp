@@ -78,7 +78,7 @@ write dcoc_sink.raw v(xoff.gate) i(Vsm) i(Vrm) v(d) v(ota) v(xoff.inp_i) v(xoff.
 * the sink's current against its drain, with 2 mA of light holding its gate
 * at the OTA's upper rail
 alter Viavg dc = 2m
-dc Vsink 0.05 1.4 0.01
+dc Vsink 0.05 1.4 0.05
 write dcoc_ceiling.raw v(xoff.gate) i(Vsm)
 .endc
 .end

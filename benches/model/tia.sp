@@ -79,7 +79,7 @@ alter Itest ac = 0
 dc Ipd -600u 600u 10u
 write tia_dc.raw v(tap_m) v(tap_r)
 * the input's voltage over the whole range of overload, the clamp's included
-dc Ipd -1m 3m 10u
+dc Ipd -1m 3m 40u
 write tia_input.raw v(in)
 .endc
 .end
