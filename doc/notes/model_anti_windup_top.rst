@@ -3,7 +3,8 @@ The model's integrator wound up where the anti-windup holds it
 
 After the anti-windup in dcoc (main at caa1b45) was merged,
 ``signoff sim signoff/tia.toml model --corner tt,ss_hot -j 2 --schematic`` on
-the merge (commit 2fa06eb) read a recovery of 5.81 us on the model against
+the merge (commit 2fa06eb, with the OTA's inputs added to the dcoc run's
+saved vectors) read a recovery of 5.81 us on the model against
 4.89 us on the transistors at tt (model_recover 19.0 %, just under its 20 %),
 and stopped at ss_hot with "dcoc drain sweep: the gate left the OTA's upper
 rail".

@@ -28,7 +28,7 @@ Three parts of the model were wrong under overload:
 - The input was the loop's R + L at every current, so pd rose 150 ohm per mA.
   In the transistors the TIA's output reaches its floor near 500 uA, and pd
   then sits on the floor plus the drop across Rf and the clamp, which turns
-  on near 350 uA of Rf current and then rises about 190 ohm per mA. Below,
+  on near 350 uA of input current and then rises about 190 ohm per mA. Below,
   the output reaches its ceiling and pd falls with Rf's full 1.5 kohm.
 - The sink's current did not depend on its drain. After the burst the sink
   pulls pd down to 0.35 V and leaves saturation: it carries 0.71 mA at tt
