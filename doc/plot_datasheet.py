@@ -64,10 +64,19 @@ COIL_Q_LIMIT = 8
 # supply-rejection benches: raw file, panel title and what the 1 V AC drives
 SUPPLY_PATHS = {"psrr": ("psrr.raw", "Supply path", "vdd"),
                 "cathode": ("cathode.raw", "Cathode path", "cathode and pdr")}
+# what a panel draws of the outputs: its name in titles and the prefix of its printed worst
+SUPPLY_MODES = {"differential": ("outp - outn", ""),
+                "common mode": ("outputs' common mode", "cm_")}
+# supply plot's panels, top to bottom
+SUPPLY_PANELS = [("psrr", "differential"), ("psrr", "common mode"), ("cathode", "differential")]
 SUPPLY_IAVG = {"0": "0.0", "500": "500u"}
-SUPPLY_SPAN = (1e4, 2e9)
+SUPPLY_SPAN = (1e4, 5e9)
+SUPPLY_BAND = "10 kHz to 5 GHz"
 SUPPLY_LIMIT_DB = -30
-# the logs print worst_db to 0.001 dB
+# the outputs' common mode per volt of vdd has an aim in the plan and no row
+COMMON_MODE_AIM_DB = 0
+SUPPLY_SIZE = (6, 5.4)
+# the logs print worst_db and cm_worst_db to 0.001 dB
 SUPPLY_TOLERANCE_DB = 0.01
 
 FIGURE_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (\S+=.*)$")
@@ -510,37 +519,51 @@ def plot_linearity(out, model_path=MODEL_LINEARITY, transistor_path=TRANSISTOR_T
 
 # Supply rejection
 
-def supply_curve(run, bench, corner, iavg):
-    """Frequency and differential output per volt (dB) of one run, which must span the
-    row's sweep and peak at the worst_db that its log printed."""
+def output_response(plot, mode):
+    if mode == "common mode":
+        return (plot["v(outp)"] + plot["v(outn)"]) / 2
+    return differential(plot)
+
+
+def supply_curve(run, bench, corner, iavg, mode="differential"):
+    """Frequency and output per volt (dB) of one run, differential or common mode, which
+    must span the rows' sweep and peak at the worst that its log printed."""
     raw_name = SUPPLY_PATHS[bench][0]
     case = f"{corner}_iavg_{iavg}"
     path = run.folder / bench / case / raw_name
     plot = run.raw(bench, case, raw_name)
     frequency = np.real(plot["frequency"])
-    gain_db = 20 * np.log10(np.abs(differential(plot)))
+    gain_db = 20 * np.log10(np.abs(output_response(plot, mode)))
     low, high = SUPPLY_SPAN
     if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
         raise PlotError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
                         f"not from {low:g} to {high:g} Hz")
-    printed = run.figure(bench, corner, "worst_db", f"iavg={iavg}")
+    name = SUPPLY_MODES[mode][1] + "worst_db"
+    printed = run.figure(bench, corner, name, f"iavg={iavg}")
     if abs(gain_db.max() - printed) > SUPPLY_TOLERANCE_DB:
-        raise PlotError(f"{path}: worst {gain_db.max():.3f} dB, the log printed {printed:g} dB")
+        raise PlotError(f"{path}: {name} {gain_db.max():.3f} dB in the raw file, "
+                        f"the log printed {printed:g} dB")
     return frequency, gain_db
 
 
 def plot_supply(runs, out, source):
-    figure, panels = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for axes, (bench, (_, title, driven)) in zip(panels, SUPPLY_PATHS.items()):
+    figure, panels = plt.subplots(len(SUPPLY_PANELS), 1, figsize=SUPPLY_SIZE, sharex=True)
+    for axes, (bench, mode) in zip(panels, SUPPLY_PANELS):
         for corner in CORNERS:
             for label, iavg in SUPPLY_IAVG.items():
-                frequency, gain_db = supply_curve(runs[bench], bench, corner, iavg)
+                frequency, gain_db = supply_curve(runs[bench], bench, corner, iavg, mode)
                 axes.semilogx(frequency, gain_db, color=COLORS[corner],
                               linestyle="-" if label == "0" else "--", linewidth=1)
-        axes.axhline(SUPPLY_LIMIT_DB, color="gray", linewidth=0.8, linestyle=":")
-        axes.set_title(f"{title}, 1 V AC on {driven} ({bench} bench)", fontsize=9)
-        axes.set_ylim(top=-10)
-        axes.set_ylabel("outp - outn per volt (dB)", fontsize=8)
+        if mode == "common mode":
+            axes.axhline(COMMON_MODE_AIM_DB, color="black", linewidth=0.8, linestyle=":")
+            axes.set_ylabel("(outp + outn)/2 (dB)", fontsize=7)
+        else:
+            axes.axhline(SUPPLY_LIMIT_DB, color="gray", linewidth=0.8, linestyle=":")
+            axes.set_ylim(top=-10)
+            axes.set_ylabel("outp - outn (dB)", fontsize=7)
+        _, title, driven = SUPPLY_PATHS[bench]
+        axes.set_title(f"{title}: {SUPPLY_MODES[mode][0]} per volt on {driven} ({bench} bench)",
+                       fontsize=8)
         axes.tick_params(labelsize=7)
         axes.grid(True, which="both", linewidth=0.3)
 
@@ -548,11 +571,13 @@ def plot_supply(runs, out, source):
     handles += [plt.Line2D([], [], color="black", linestyle=style, label=f"{label} uA")
                 for style, label in (("-", "0"), ("--", "500"))]
     handles.append(plt.Line2D([], [], color="gray", linewidth=0.8, linestyle=":",
-                              label=f"limit, {SUPPLY_LIMIT_DB} dB"))
-    panels[1].legend(handles=handles, fontsize=6, ncol=4, loc="lower right")
-    panels[1].set_xlim(*SUPPLY_SPAN)
-    panels[1].set_xlabel("Frequency (Hz)")
-    figure.suptitle("Differential output per volt of ripple, extracted core", fontsize=10)
+                              label=f"rows' limit, {SUPPLY_LIMIT_DB} dB"))
+    handles.append(plt.Line2D([], [], color="black", linewidth=0.8, linestyle=":",
+                              label=f"common-mode aim, {COMMON_MODE_AIM_DB} dB (no row)"))
+    panels[-1].legend(handles=handles, fontsize=6, ncol=4, loc="lower right")
+    panels[-1].set_xlim(*SUPPLY_SPAN)
+    panels[-1].set_xlabel("Frequency (Hz)")
+    figure.suptitle(f"Output per volt of ripple, {SUPPLY_BAND}, extracted core", fontsize=10)
     save(figure, out, "supply", source)
 
 
@@ -836,15 +861,22 @@ def print_figures(runs):
 
 
 def print_supply(runs):
-    for bench, (_, title, driven) in SUPPLY_PATHS.items():
-        print(f"{title}, worst outp - outn per volt on {driven} from 10 kHz to 2 GHz "
-              f"({bench} bench, limit {SUPPLY_LIMIT_DB} dB)")
+    for bench, mode in SUPPLY_PANELS:
+        _, title, driven = SUPPLY_PATHS[bench]
+        what, prefix = SUPPLY_MODES[mode]
+        if mode == "common mode":
+            bound = f"aim {COMMON_MODE_AIM_DB} dB, no row"
+        else:
+            bound = f"limit {SUPPLY_LIMIT_DB} dB"
+        print(f"{title}, worst {what} per volt on {driven} from {SUPPLY_BAND} "
+              f"({bench} bench, {bound})")
         for corner in CORNERS:
             worst = []
             for label, iavg in SUPPLY_IAVG.items():
                 condition = f"iavg={iavg}"
-                worst.append((runs[bench].figure(bench, corner, "worst_db", condition), label,
-                              runs[bench].figure(bench, corner, "worst_mhz", condition)))
+                worst.append((runs[bench].figure(bench, corner, f"{prefix}worst_db", condition),
+                              label,
+                              runs[bench].figure(bench, corner, f"{prefix}worst_mhz", condition)))
             cases = ", ".join(f"{label} uA {db:.2f} dB at {mhz:g} MHz" for db, label, mhz in worst)
             print(f"  {corner:8} {cases}, worst {max(worst)[0]:.2f} dB")
 

@@ -225,30 +225,49 @@ def test_status_without_only_missed_rows_fails(tmp_path, lines):
 
 # Supply rejection from a synthetic set of runs
 
-SUPPLY_FREQUENCY = np.logspace(4, math.log10(2e9), 41)
+SUPPLY_FREQUENCY = np.logspace(4, math.log10(5e9), 41)
 
 
-def supply_response(corner, iavg):
+def supply_response(corner, iavg, frequency=SUPPLY_FREQUENCY):
     """A first-order rise to a plateau, a little different in every run."""
     offset = plot_datasheet.CORNERS.index(corner) + (2 if iavg == "500u" else 0)
     plateau = 10 ** ((-40 + offset) / 20)
-    return plateau * 1j * SUPPLY_FREQUENCY / (1e8 + 1j * SUPPLY_FREQUENCY)
+    return plateau * 1j * frequency / (1e8 + 1j * frequency)
 
 
-def write_supply_runs(folder):
+def common_mode_response(corner, iavg, frequency=SUPPLY_FREQUENCY):
+    """A resonance near 2.8 GHz with a Q of 2 over a flat -8 dB, moved as above."""
+    offset = plot_datasheet.CORNERS.index(corner) + (2 if iavg == "500u" else 0)
+    ratio = frequency / 2.8e9
+    return 10 ** ((-8 + offset) / 20) / (1 - ratio ** 2 + 1j * ratio / 2)
+
+
+def worst(response, frequency=SUPPLY_FREQUENCY):
+    gain_db = 20 * np.log10(np.abs(response))
+    return gain_db.max(), frequency[np.argmax(gain_db)] / 1e6
+
+
+def write_supply_runs(folder, frequency=SUPPLY_FREQUENCY, common_mode_shift=0.0):
+    """Both benches' logs and raw files. Only the psrr log prints the common mode's worst,
+    moved by common_mode_shift from that of its raw file."""
     runs = {}
     for bench, (raw_name, _, _) in plot_datasheet.SUPPLY_PATHS.items():
         lines = [f"$ signoff sim x {bench}"]
         for corner in plot_datasheet.CORNERS:
             for iavg in plot_datasheet.SUPPLY_IAVG.values():
-                response = supply_response(corner, iavg)
+                response = supply_response(corner, iavg, frequency)
+                common = common_mode_response(corner, iavg, frequency)
                 case = folder / bench / "spec" / bench / f"{corner}_iavg_{iavg}"
                 case.mkdir(parents=True)
                 write_ascii_raw(case / raw_name, "AC Analysis",
-                                {"frequency": SUPPLY_FREQUENCY + 0j, "v(outp)": response / 2,
-                                 "v(outn)": -response / 2})
-                worst = 20 * np.log10(np.abs(response)).max()
-                lines.append(f"{bench} {corner} iavg={iavg}: worst_db={worst:.3f}, worst_mhz=2000")
+                                {"frequency": frequency + 0j, "v(outp)": common + response / 2,
+                                 "v(outn)": common - response / 2})
+                figures = "worst_db={:.3f}, worst_mhz={:.6g}".format(*worst(response, frequency))
+                if bench == "psrr":
+                    common_db, common_mhz = worst(common, frequency)
+                    figures += (f", cm_worst_db={common_db + common_mode_shift:.3f}, "
+                                f"cm_worst_mhz={common_mhz:.6g}")
+                lines.append(f"{bench} {corner} iavg={iavg}: {figures}")
         lines.append("exit status 0 after 9 s")
         (folder / f"{bench}.log").write_text("\n".join(lines) + "\n")
         runs[bench] = plot_datasheet.Run(folder, bench)
@@ -259,7 +278,7 @@ def test_supply_plot_from_synthetic_runs(tmp_path):
     runs = write_supply_runs(tmp_path)
     plot_datasheet.plot_supply(runs, tmp_path, "make datasheet-runs on commit 1234567")
     with Image.open(tmp_path / "supply.png") as image:
-        assert image.size == (600, 400)
+        assert image.size == (600, 540)
         assert "make datasheet-runs on commit 1234567" in image.info["Description"]
 
 
@@ -270,13 +289,32 @@ def test_supply_curve_is_the_differential_response(tmp_path):
     assert gain_db == pytest.approx(20 * np.log10(np.abs(supply_response("ss_hot", "500u"))))
 
 
+def test_supply_curve_of_the_common_mode(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    frequency, gain_db = plot_datasheet.supply_curve(runs["psrr"], "psrr", "ff_cold", "0.0",
+                                                     "common mode")
+    assert frequency == pytest.approx(SUPPLY_FREQUENCY)
+    assert gain_db == pytest.approx(20 * np.log10(np.abs(common_mode_response("ff_cold", "0.0"))))
+    assert gain_db.max() > -8 + 3
+
+
 def test_supply_figures_printed(tmp_path, capsys):
     plot_datasheet.print_supply(write_supply_runs(tmp_path))
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("Supply path")
-    assert lines[1].split() == ["tt", "0", "uA", "-40.01", "dB", "at", "2000", "MHz,", "500", "uA",
-                                "-38.01", "dB", "at", "2000", "MHz,", "worst", "-38.01", "dB"]
-    assert lines[5].startswith("Cathode path")
+    assert lines[0] == ("Supply path, worst outp - outn per volt on vdd from 10 kHz to 5 GHz "
+                        "(psrr bench, limit -30 dB)")
+    assert lines[1].split() == ["tt", "0", "uA", "-40.00", "dB", "at", "5000", "MHz,", "500", "uA",
+                                "-38.00", "dB", "at", "5000", "MHz,", "worst", "-38.00", "dB"]
+    assert lines[5] == ("Supply path, worst outputs' common mode per volt on vdd from 10 kHz to "
+                        "5 GHz (psrr bench, aim 0 dB, no row)")
+    low_db, low_mhz = worst(common_mode_response("ss_cold", "0.0"))
+    high_db, high_mhz = worst(common_mode_response("ss_cold", "500u"))
+    assert lines[8] == (f"  ss_cold  0 uA {low_db:.2f} dB at {low_mhz:.6g} MHz, 500 uA "
+                        f"{high_db:.2f} dB at {high_mhz:.6g} MHz, worst {high_db:.2f} dB")
+    assert 2000 < high_mhz < 3500
+    assert lines[10].startswith("Cathode path, worst outp - outn per volt on cathode and pdr "
+                                "from 10 kHz to 5 GHz")
+    assert len(lines) == 15
 
 
 def test_supply_missing_raw_fails(tmp_path):
@@ -300,8 +338,27 @@ def test_supply_raw_of_another_run_fails(tmp_path):
     source = tmp_path / "psrr" / "spec" / "psrr"
     (source / "tt_iavg_0.0" / "psrr.raw").write_bytes(
         (source / "ss_hot_iavg_0.0" / "psrr.raw").read_bytes())
-    with pytest.raises(PlotError, match="worst -39.011 dB, the log printed -40.011 dB"):
+    with pytest.raises(PlotError, match="worst_db -39.002 dB in the raw file, "
+                                        "the log printed -40.002 dB"):
         plot_datasheet.plot_supply(runs, tmp_path, "a test")
+
+
+def test_supply_common_mode_against_another_log_fails(tmp_path):
+    runs = write_supply_runs(tmp_path, common_mode_shift=0.5)
+    with pytest.raises(PlotError, match=r"tt_iavg_0\.0/psrr\.raw: cm_worst_db -?[0-9.]+ dB in "
+                                        r"the raw file, the log printed"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
+    assert not (tmp_path / "supply.png").exists()
+
+
+def test_supply_log_without_the_common_mode_fails(tmp_path):
+    runs = write_supply_runs(tmp_path)
+    log = tmp_path / "psrr.log"
+    log.write_text("".join(line.split(", cm_worst_db")[0] + "\n"
+                           for line in log.read_text().splitlines()))
+    with pytest.raises(PlotError, match="no cm_worst_db printed for psrr at tt iavg=0.0"):
+        plot_datasheet.plot_supply({"psrr": plot_datasheet.Run(tmp_path, "psrr"),
+                                    "cathode": runs["cathode"]}, tmp_path, "a test")
 
 
 def test_supply_short_sweep_fails(tmp_path):
@@ -313,6 +370,15 @@ def test_supply_short_sweep_fails(tmp_path):
                      "v(outn)": -response / 2})
     with pytest.raises(PlotError, match="the sweep runs from"):
         plot_datasheet.plot_supply(runs, tmp_path, "a test")
+
+
+def test_supply_sweep_to_2_ghz_fails(tmp_path):
+    """Runs of the benches before they were widened, each log true to its raw file."""
+    runs = write_supply_runs(tmp_path, frequency=np.logspace(4, math.log10(2e9), 41))
+    with pytest.raises(PlotError, match="the sweep runs from 10000 to 2e[+]09 Hz, "
+                                        "not from 10000 to 5e[+]09 Hz"):
+        plot_datasheet.plot_supply(runs, tmp_path, "a test")
+    assert not (tmp_path / "supply.png").exists()
 
 
 # Curve runs from a synthetic set: a pole at 2 GHz behind 65 dBohm
