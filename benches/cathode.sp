@@ -19,7 +19,7 @@ Con outn 0 100f
 
 * differential output per volt of cathode
 .control
-ac dec 100 1e4 2e9
+ac dec 100 1e4 5e9
 let h_db = db(v(outp)-v(outn))
 let worst_db = vecmax(h_db)
 let worst_mhz = vecmax((h_db ge worst_db)*real(frequency))/1e6

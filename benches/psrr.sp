@@ -13,11 +13,16 @@ Cop outp 0 100f
 Con outn 0 100f
 
 .control
-ac dec 40 1e4 2e9
+ac dec 40 1e4 5e9
 let supply_db = db(v(outp)-v(outn))
 let worst_db = vecmax(supply_db)
 let worst_mhz = vecmax((supply_db ge worst_db)*real(frequency))/1e6
-print worst_db worst_mhz
+
+* outputs' common mode, no row
+let cm_db = db((v(outp)+v(outn))/2)
+let cm_worst_db = vecmax(cm_db)
+let cm_worst_mhz = vecmax((cm_db ge cm_worst_db)*real(frequency))/1e6
+print worst_db worst_mhz cm_worst_db cm_worst_mhz
 write psrr.raw v(outp) v(outn)
 .endc
 .end
