@@ -4,7 +4,7 @@
 .include bias.spice
 .include coil.spice
 .include coil_tia.spice
-.include coil_rail.spice
+.include coil_damper.spice
 
 * Loops open at port pairs: offset loop (sink, pd), TIA loops (fb, pd) and
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
@@ -12,16 +12,15 @@
 
 Xcore vdd vss pd fb ref fbr pdr outp outn lm lr lp ln ibc ipa tia_core
 
-* TIA loads: a small coil whose self-resonance stays far above the response,
-* fed from the filtered rail
-Xcoil_m rail lm vss coil_tia
-Xcoil_r rail lr vss coil_tia
+* TIA loads: a small coil whose self-resonance stays far above the response
+Xcoil_m vdd lm vss coil_tia
+Xcoil_r vdd lr vss coil_tia
 
-* post-amplifier loads
+* post-amplifier loads, damped
 Xcoil_p vdd lp vss coil
 Xcoil_n vdd ln vss coil
+Xdamp vdd vss lp ln coil_damper
 
-Xrail vdd vss rail lp ln coil_rail
 Xdcoc vdd vss outp outn ota int sink ref iota iped dcoc
 Xbias vdd vss ibc ipa iota iped bias
 
@@ -41,9 +40,6 @@ Cw_lm lm vss 20f
 Cw_lr lr vss 20f
 Cw_lp lp vss 20f
 Cw_ln ln vss 20f
-* the rail to the two TIA coils, as the coil nodes
-Cw_railm rail vss 20f
-Cw_railr rail vss 20f
 
 .ends rx_open
 
