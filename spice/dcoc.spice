@@ -23,6 +23,26 @@ XCin2 inn_i int sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 XCin3 inn_i int sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 Xota vdd vss inp_i inn_i ota iota ota
 
+* Anti-windup: a 1/16 replica of the main sink, its gate on int, draws its
+* share of the sink's current against 45 uA from a PMOS mirror, so ctl_aw
+* falls once the sink would pass about 800 uA (630 to 1240 uA over the
+* corners and crossings, as the bias current moves). Through XMaq a weak NMOS then draws on the
+* integrator's non-inverting input, and the OTA holds int there with its
+* inputs balanced: neither C_int nor the input filters wind up, and
+* integration resumes as soon as the light ends.
+XMar ctl_aw int src_ar vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08
+* 16 x 450 ohm, one stripe as the pedestal's
+XRar src_ar vss vss sky130_fd_pr__res_high_po_1p41 l=30.3
+* limit current, 4.5 times the OTA's 10 uA through a PMOS mirror
+XMan pvaw iota vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMap pvaw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+XMal ctl_aw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=18 ad=20.88 as=20.88 pd=82.44 ps=82.44
+* a threshold on ctl_aw and another on gaw keep the feed off below the limit
+XMaq gaw ctl_aw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XRaq gaw vss vss sky130_fd_pr__res_high_po_0p35 l=100
+* R_int's current during an overload, a few uA
+XMai inp_i gaw vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
 * gate filter, 30 kohm and 2 pF, pole near 2.6 MHz keeps OTA noise out of band
 XRg int gate vss sky130_fd_pr__res_high_po_0p69 l=63.1
 XCg1 gate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -68,5 +88,9 @@ Cw_src src_s vss 3f
 * bias input to the pedestal diode and filter
 Cw_iped iped vss 6f
 Cw_gp gate_p vss 4f
+* anti-windup: mirror and comparator nodes, 30 to 50 um each
+Cw_pvaw pvaw vss 4f
+Cw_ctl ctl_aw vss 4f
+Cw_gaw gaw vss 3f
 
 .ends dcoc
