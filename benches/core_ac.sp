@@ -1,6 +1,7 @@
 Drawn core alone: differential bandwidth with its coils and the photodiode model
 .include ../spice/tia_core.spice
 .include ../spice/coil.spice
+.include ../spice/coil_damper.spice
 .include ../spice/coil_tia.spice
 
 * supply and photodiode, 150 fF, no photocurrent
@@ -20,6 +21,7 @@ Xcoil_m vdd lm 0 coil_tia
 Xcoil_r vdd lr 0 coil_tia
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
+Xdamp vdd 0 lp ln coil_damper
 
 * next-stage load
 Cop outp 0 100f

@@ -60,9 +60,10 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     parameter real m_tia = 4 from [1:inf);
 
     // post-amplifier, each side: gm with its own pole into r_load, then the
-    // coil (r_coil + s l_coil beside c_coil in series with r_shunt) to the
-    // output common mode. r_pair and c_out are the output node's own
-    // resistance and capacitance; the load on the pin comes on top.
+    // coil (r_coil + s l_coil beside c_coil in series with r_shunt, and the
+    // damper r_damp across it) to the output common mode. r_pair and c_out
+    // are the output node's own resistance and capacitance; the load on the
+    // pin comes on top.
     // Large signal: a tanh bend of v_bend_pa with an even term k2_pa at the
     // input, and each side's drive, gm/2 of the input in small signal,
     // clipped at the tail's limits i_hi and i_lo.
@@ -80,6 +81,7 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
     parameter real l_coil = 5e-9 from (0:inf);
     parameter real c_coil = 400e-15 from (0:inf);
     parameter real r_shunt = 3 from [0:inf);
+    parameter real r_damp = 1e12 from (0:inf);
 
     // offset loop: integrator of the differential output (unity at f_int, DC
     // gain a_int, sign loop_sign), resting at v_gate0 and held at the OTA's
@@ -221,12 +223,14 @@ module rx_frontend(vdd, vss, pd, pdr, outp, outn);
         I(outp, vss) <+ c_out * ddt(V(outp, vss)) + (V(outp, vss) - v_cm) / r_pair;
         I(outp, vss) <+ V(outp, coil_p) / r_load - V(pair) / r_scale;
         I(coil_p) <+ V(coil_ip) / r_scale - V(outp, coil_p) / r_load + V(coil_p, shunt_p) / r_shunt;
+        I(coil_p) <+ (V(coil_p) - v_cm) / r_damp;
         I(shunt_p) <+ c_coil * ddt(V(shunt_p)) - V(coil_p, shunt_p) / r_shunt;
         I(coil_ip) <+ V(coil_p) - v_cm - (r_coil * V(coil_ip) + l_coil * ddt(V(coil_ip))) / r_scale;
 
         I(outn, vss) <+ c_out * ddt(V(outn, vss)) + (V(outn, vss) - v_cm) / r_pair;
         I(outn, vss) <+ V(outn, coil_n) / r_load + V(pair) / r_scale;
         I(coil_n) <+ V(coil_in) / r_scale - V(outn, coil_n) / r_load + V(coil_n, shunt_n) / r_shunt;
+        I(coil_n) <+ (V(coil_n) - v_cm) / r_damp;
         I(shunt_n) <+ c_coil * ddt(V(shunt_n)) - V(coil_n, shunt_n) / r_shunt;
         I(coil_in) <+ V(coil_n) - v_cm - (r_coil * V(coil_in) + l_coil * ddt(V(coil_in))) / r_scale;
 

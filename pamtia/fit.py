@@ -153,19 +153,24 @@ def fit_tia(frequency, response, low=1e7, high=5e9):
 # Post-amplifier: gm into R_L, then the coil to AC ground, with the pair's output
 # resistance r_pair and c_out at the output node, and the pair's own pole
 
-def load_impedance(frequency, r_load, c_out, r_pair, r_coil, l_coil, c_coil, r_shunt):
+def load_impedance(frequency, r_load, c_out, r_pair, r_coil, l_coil, c_coil, r_shunt,
+                   r_damp=np.inf):
+    """The coil with its damper r_damp across it (none where infinite)."""
     s = 2j * np.pi * np.asarray(frequency, float)
-    coil = coil_impedance(frequency, r_coil, l_coil, c_coil, r_shunt)
+    coil = 1 / (1 / coil_impedance(frequency, r_coil, l_coil, c_coil, r_shunt) + 1 / r_damp)
     return 1 / (s * c_out + 1 / r_pair + 1 / (r_load + coil))
 
 
-def postamp_gain(frequency, gm, r_load, c_out, r_pair, f_gm, r_coil, l_coil, c_coil, r_shunt):
+def postamp_gain(frequency, gm, r_load, c_out, r_pair, f_gm, r_coil, l_coil, c_coil, r_shunt,
+                 r_damp=np.inf):
     s = 2j * np.pi * np.asarray(frequency, float)
-    load = load_impedance(frequency, r_load, c_out, r_pair, r_coil, l_coil, c_coil, r_shunt)
+    load = load_impedance(frequency, r_load, c_out, r_pair, r_coil, l_coil, c_coil, r_shunt,
+                          r_damp)
     return gm * load / (1 + s / (2 * np.pi * f_gm))
 
 
-def fit_postamp(frequency, gain, r_coil, l_coil, c_coil, r_shunt, low=1e7, high=5e9):
+def fit_postamp(frequency, gain, r_coil, l_coil, c_coil, r_shunt, r_damp=np.inf, low=1e7,
+                high=5e9):
     frequency, gain = _check(frequency, gain, "postamp")
     f, a = _band(frequency, gain, low, high, "postamp")
     a0 = float(np.abs(a[0]))
@@ -174,7 +179,7 @@ def fit_postamp(frequency, gain, r_coil, l_coil, c_coil, r_shunt, low=1e7, high=
 
     def model(frequency, gm, r_load, c_out, r_pair, f_gm):
         return postamp_gain(frequency, gm, r_load, c_out, r_pair, f_gm, r_coil, l_coil, c_coil,
-                            r_shunt)
+                            r_shunt, r_damp)
 
     values, worst = _solve(model, [gm, r_load, 150e-15, 10 * r_load, 20e9], f, a, "postamp",
                            bounds=([1e-5, 10, 1e-16, 10, 1e8], [1, 1e5, 1e-11, 1e7, 1e13]))

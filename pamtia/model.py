@@ -370,8 +370,10 @@ def coil_block(folder):
     run_deck(folder, "coil.sp", {}, ["coil_ac.raw"])
     ac = load(folder, "coil_ac.raw")
     frequency = np.real(ac["frequency"])
+    # the damper alone: a resistor, read where its wire load is far off
     return {"coil": fit.fit_coil(frequency, ac["v(lp)"]),
-            "coil_tia": fit.fit_coil(frequency, ac["v(lm)"])}
+            "coil_tia": fit.fit_coil(frequency, ac["v(lm)"]),
+            "r_damp": float(np.real(ac["v(ld)"][0]))}
 
 
 # The model's parameters
@@ -406,7 +408,7 @@ def parameters(tia, postamp, coil, loop):
     post_coil = checked("coil", coil["coil"])
     amplifier = checked("postamp", fit.fit_postamp(
         postamp["frequency"], postamp["gain"], post_coil["r_coil"], post_coil["l_coil"],
-        post_coil["c_coil"], post_coil["r_shunt"], high=high))
+        post_coil["c_coil"], post_coil["r_shunt"], coil["r_damp"], high=high))
     integrator = checked("integrator", loop["integrator"])
     sink = checked("sink", loop["sink"], SINK_LIMIT)
 
@@ -446,7 +448,8 @@ def parameters(tia, postamp, coil, loop):
     if c_out <= 0:
         raise BenchError(f"output node holds {amplifier['c_out'] * 1e15:.1f} fF, less than "
                          f"the {OUTPUT_LOAD * 1e15:g} fF load that the bench put on it")
-    series = amplifier["r_load"] + post_coil["r_coil"]
+    coil_dc = 1 / (1 / post_coil["r_coil"] + 1 / coil["r_damp"])
+    series = amplifier["r_load"] + coil_dc
     dc_load = series * amplifier["r_pair"] / (series + amplifier["r_pair"])
     card = {
         "v_in": op["v(in)"], "c_in": source["c_in"], "r_in": source["r_in"],
@@ -464,7 +467,7 @@ def parameters(tia, postamp, coil, loop):
         "m_pa": post_curve["m"],
         "r_load": amplifier["r_load"], "c_out": c_out, "r_pair": amplifier["r_pair"],
         "r_coil": post_coil["r_coil"], "l_coil": post_coil["l_coil"],
-        "c_coil": post_coil["c_coil"], "r_shunt": post_coil["r_shunt"],
+        "c_coil": post_coil["c_coil"], "r_shunt": post_coil["r_shunt"], "r_damp": coil["r_damp"],
         "f_int": integrator["f_int"], "a_int": integrator["a_int"],
         "loop_sign": integrator["sign"], "f_gate": integrator["f_gate"],
         "v_gate0": loop["v_gate0"], "v_rail_lo": reach["bottom"], "v_rail_hi": top,

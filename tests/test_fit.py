@@ -37,6 +37,23 @@ def test_postamp_gives_back_gm_load_and_pole():
     close(fit.fit_postamp(SWEEP, gain, high=10e9, **coil), known)
 
 
+def test_postamp_with_a_damper_gives_back_gm_load_and_pole():
+    coil = {"r_coil": 3.6, "l_coil": 5.2e-9, "c_coil": 490e-15, "r_shunt": 2.6, "r_damp": 33.0}
+    known = {"gm": 5.2e-3, "r_load": 400.0, "c_out": 150e-15, "r_pair": 2000.0, "f_gm": 6e9}
+    gain = fit.postamp_gain(SWEEP, **known, **coil)
+    close(fit.fit_postamp(SWEEP, gain, high=10e9, **coil), known)
+
+
+def test_a_damper_across_the_coil_flattens_the_load():
+    """33 ohm across 5.2 nH takes the load's 25 % rise near 2.8 GHz to under 1 %."""
+    coil = {"r_coil": 3.6, "l_coil": 5.2e-9, "c_coil": 490e-15, "r_shunt": 2.6}
+    bare = np.abs(fit.load_impedance(SWEEP, 400.0, 150e-15, 2000.0, **coil))
+    damped = np.abs(fit.load_impedance(SWEEP, 400.0, 150e-15, 2000.0, **coil, r_damp=33.0))
+    assert damped[0] == pytest.approx(bare[0], rel=0.01)
+    assert np.max(bare) > bare[0] * 1.2
+    assert np.max(damped) < damped[0] * 1.01
+
+
 def test_coil_gives_back_r_l_c_and_its_shunt_loss():
     known = {"r_coil": 3.6, "l_coil": 5.2e-9, "c_coil": 490e-15, "r_shunt": 2.6}
     impedance = fit.coil_impedance(SWEEP, **known)

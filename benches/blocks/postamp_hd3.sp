@@ -3,6 +3,7 @@ Post-amplifier HD3 against input swing, with the bias block and coils
 .include ../../spice/postamp.spice
 .include ../../spice/bias.spice
 .include ../../spice/coil.spice
+.include ../../spice/coil_damper.spice
 
 Vdd vdd 0 {vdd}
 
@@ -15,6 +16,7 @@ Rm tap_m_src tap_m 105
 Xpost vdd 0 tap_r tap_m outp outn lp ln ipa postamp
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
+Xdamp vdd 0 lp ln coil_damper
 Xbias vdd 0 ibc ipa iota iped bias
 
 * the other bias outputs into diodes, as in the front end

@@ -30,6 +30,7 @@ Xcoil_m vdd lm 0 coil_tia
 Xcoil_r vdd lr 0 coil_tia
 Xcoil_p vdd lp 0 coil
 Xcoil_n vdd ln 0 coil
+Xdamp vdd 0 lp ln coil_damper
 * coil nodes, as in rx_open: about 150 um of 4 um met4 and met5 to each coil
 Cw_lm lm 0 20f
 Cw_lr lr 0 20f

@@ -49,6 +49,7 @@ ROWS = [
     ("l_coil", "nH", 1e9, "post-amplifier coil inductance"),
     ("c_coil", "fF", 1e15, "post-amplifier coil capacitance"),
     ("r_shunt", "ohm", 1, "loss in series with the coil capacitance"),
+    ("r_damp", "ohm", 1, "damper across the post-amplifier coil"),
     ("f_int", "kHz", 1e-3, "integrator's unity gain"),
     ("a_int", "", 1, "integrator's DC gain"),
     ("loop_sign", "", 1, "integrator's sign, the circuit's"),
