@@ -4,6 +4,7 @@
 .include bias.spice
 .include coil.spice
 .include coil_tia.spice
+.include coil_damper.spice
 
 * Loops open at port pairs: offset loop (sink, pd), TIA loops (fb, pd) and
 * (fbr, ref), OTA loop (ota, int). rx_frontend ties each pair.
@@ -15,9 +16,10 @@ Xcore vdd vss pd fb ref fbr pdr outp outn lm lr lp ln ibc ipa tia_core
 Xcoil_m vdd lm vss coil_tia
 Xcoil_r vdd lr vss coil_tia
 
-* post-amplifier loads
+* post-amplifier loads, damped
 Xcoil_p vdd lp vss coil
 Xcoil_n vdd ln vss coil
+Xdamp vdd vss lp ln coil_damper
 
 Xdcoc vdd vss outp outn ota int sink ref iota iped dcoc
 Xbias vdd vss ibc ipa iota iped bias
