@@ -35,7 +35,7 @@ let zt_above = mag(v(outp)-v(outn))
 set zt_plot = $curplot
 alter @vpdk[acmag] = 1
 alter @ipd[acmag] = 0
-ac dec 100 1e4 2e9
+ac dec 100 1e4 5e9
 let path = mag(v(outp)-v(outn))
 let worst = vecmax(path)
 let ripple_above_mv = 1e3*0.01*{$zt_plot}.zt_above*200e-6/3/worst
@@ -51,7 +51,7 @@ let zt_below = mag(v(outp)-v(outn))
 set zt_plot = $curplot
 alter @vpdk[acmag] = 1
 alter @ipd[acmag] = 0
-ac dec 100 1e4 2e9
+ac dec 100 1e4 5e9
 let path = mag(v(outp)-v(outn))
 let worst = vecmax(path)
 let ripple_below_mv = 1e3*0.01*{$zt_plot}.zt_below*200e-6/3/worst
