@@ -612,3 +612,134 @@ the same commit.
        benches/model_instance.sp.
      - tests/test_model_deck.py compiles the model and runs the deck from a
        copy of the committed files.
+
+Ninth reading: overload and the supply above 2 GHz
+--------------------------------------------------
+
+The review of the second version as built (same document, section "Review of
+the second version as built") found findings 39 to 44, and the review of the
+plan for overload, the drawn block and the differential first cut found 45
+and 46. Figures marked run A come from ``signoff run signoff/tia.toml`` on
+commit 78779ab (SIGNOFF OPEN: every row met, five of the six planted faults
+caught, and small_postamp_coils listed in signoff/pending, see finding 40);
+run B from ``signoff run signoff/core.toml`` on the same commit (SIGNOFF
+PASS); the overload and crossing records from ``make overload`` and ``make
+crossings`` on the same commit ("Corner runs outside CI"); run D from ``make
+model-records`` and run H from ``make datasheet-runs``, both on commit
+363854a, whose circuits are 78779ab's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Past the offset loop's range nothing held the TIA input: a 3 mA
+       burst, with the photodiode's junction modelled, held pd at 2.14 V
+       at ss_hot (2.17 V peak) and 2.32 V at tt (2.47 V peak), and after
+       it the output took 8.9 us (ss_hot) to return within 10 mV, the
+       integrator wound up at its rail.
+     - serious
+     - A diode-connected lvt NMOS (10 um, two fingers) from the input side
+       of each Rf to out, the same on the dummy, drawn beside its Cf; an
+       anti-windup in dcoc that compares a 1/16 replica of the sink's
+       current with 45 uA and, near 800 uA of sink current, draws on the
+       integrator's non-inverting input, so that the OTA holds int with
+       its inputs balanced (design notes "Offset loop wound up under
+       overload, and the first anti-windups that failed" and "Core: the
+       outputs' coupling to the taps balanced, and the input clamps
+       drawn").
+     - Own rows overload_input, 1.211 V at worst (ss_hot), and
+       overload_recovery, 7.02 us at worst (ss_hot), both run A. The
+       overload record: bursts of 1 to 5 mA give pd 0.89 to 1.89 V at its
+       peak and the same recovery at each corner (3.60 to 7.02 us); the
+       sink carries 624 to 991 uA at the light's end. The rows that the
+       clamp could move stay met: bandwidth 1325 MHz, peaking 0.03 dB,
+       noise 333.7 nA, TIA phase margin 79.6 degrees; and those that the
+       anti-windup could move: offset 4.23 mV, loop and OTA phase margins
+       81.5 and 80.0 degrees, start-up 11.3 us (run A).
+   * - 40
+     - The supply rows stopped at 2 GHz, under the post-amplifier loads'
+       resonance near 2.8 GHz: at 2.82 GHz -19.3 dB at ff_cold, each output
+       carrying +10.6 dB of common-mode ripple, and the cathode path
+       -26.8 dB; the extraction read 6 dB worse than the schematic through
+       the outputs' unequal coupling to the taps.
+     - serious
+     - The supply and cathode benches swept to 5 GHz, and psrr prints the
+       outputs' common mode; the outputs' couplings to the taps balanced to
+       0.17 and 0.05 fF in layout/tia_core.tcl; 33 ohm dampers across the
+       post-amplifier coils (spice/coil_damper.spice) after a filtered rail
+       failed headroom and 50 ohm dampers missed the cathode path at a
+       crossing (design note "The supply above 2 GHz: a rail for the coils
+       failed headroom, dampers across the post-amplifier coils kept it").
+       The model carries the damper. The planted fault small_postamp_coils
+       is no longer caught: the dampers leave 1 nH coils 3.0 to 4.8 % from
+       the model's bandwidth, under the row's 10 % (run A); it stays in as
+       a listed miss, and the new fault undamped_postamp_coils guards the
+       dampers (caught, 27.0 % at ff_cold).
+     - supply_rejection -34.12 dB (ss_hot, 0 uA), supply_rejection_mismatch
+       -34.46 dB, cathode_path -35.40 dB (ss_cold, 0 uA), all from 10 kHz
+       to 5 GHz (run A); the outputs' common mode at most -0.50 dB per volt
+       of vdd, at 10 kHz (run A's psrr runs); the crossing record,
+       -33.99 dB and -34.43 dB at worst (ff_hot_rchigh). Run B: the core's
+       own bandwidth 1509 MHz at ss_hot, DRC clean, LVS matched. The supply
+       plot of the datasheet (run H).
+   * - 41
+     - The response below 10 MHz is not judged: the offset loop lifts it by
+       up to 0.96 dB near 1 MHz at 500 uA.
+     - minor
+     - Stated in the datasheet, with the loop's corner against the average
+       photocurrent.
+     - The datasheet's offset-loop curve and its table of low-frequency
+       corners (run H).
+   * - 42
+     - The model's integrator stopped 36 mV under the OTA's rail at ss_hot,
+       and under overload the model's input rose to 0.90 V where the
+       transistors' reached 1.78 V.
+     - moderate
+     - The integrator held hard at the OTA's rails, as the offset loop's
+       block run finds them at the corner, with the anti-windup's top where
+       the circuit has one; the input clamp in the model's static law
+       (design notes "The model did not follow the transistors through an
+       overload" and "The model's integrator wound up where the
+       anti-windup holds it").
+     - Own row model_recover, 2.82 % at worst (ss_cold, run A).
+   * - 43
+     - Off its fitting amplitudes the model split its distortion
+       differently: HD2 about 13 dB above the transistors' at ss_hot, while
+       HD3 set both THDs.
+     - minor
+     - The model records give HD2 and HD3 beside THD, for the model's sweep
+       and for the three transistor points.
+     - Run D's linearity record; tests/test_model_records.py on a small
+       case.
+   * - 44
+     - The model's cards ran at 27 C at every corner.
+     - minor
+     - The model bench runs at its corner's temperature, and each card
+       sets and names it (a .temp line and a "holds for" comment).
+     - The model bench stops when the corner's temperature and the
+       header's disagree; tests/test_model_cards.py checks that each copied
+       card names its temperature. model/cards holds run A's cards.
+   * - 45
+     - A 6 us recovery row could not be met at ss_hot, where the loop's
+       corner is lowest.
+     - serious
+     - The row at most 8 us, aim 7, as the plan set it.
+     - overload_recovery 7.02 us at ss_hot (run A): within the row, and
+       0.02 us over the aim.
+   * - 46
+     - The 5 GHz rows depended on a layout balance planned for a later
+       issue, and the rail's area was in no table.
+     - serious
+     - The balance drawn first, in this issue; the rail then sized from
+       what the balance left, and dropped for dampers, which take no MIM
+       area.
+     - The couplings within 0.3 fF (design note "Core: the outputs'
+       coupling to the taps balanced, and the input clamps drawn"); the
+       cathode row met by the balance with the dampers (run A). The
+       datasheet's area table gives the dampers' resistor area.
