@@ -5,32 +5,34 @@ CI holds the front end to its rows with ``signoff run signoff/tia.toml`` at
 the four locked corners, where the resistor and capacitor corners follow the
 transistors, and with a 30-sample mismatch run at tt. Three longer runs close
 the corners beyond that: the crossings of transistor and passive corners, a
-300-sample mismatch run at three corners, and an overload step through the
+300-sample mismatch run at three corners, and bright bursts through the
 whole front end. Each is a make target that runs ``signoff sim`` on
 benches/records/corner_runs.toml and writes its tables into doc/records/,
 which are included below.
 
 The configuration includes signoff/tia.toml, so every bench, cell and row is
-the one that CI runs, and adds the two crossing corners, a signed-offset bench
-with a printed-only row, and the overload bench. It lives outside signoff/
+the one that CI runs, and adds the four crossing corners and a signed-offset
+bench with a printed-only row; the overload record runs the overload row's
+own bench at more burst currents. It lives outside signoff/
 because CI runs every configuration there. It is meant for ``signoff sim``
 only, since ``signoff run`` on it would run every row at six corners.
 
 ============  ===============================================  ======================
 Target        Runs                                             Wall time, 2 at a time
 ============  ===============================================  ======================
-crossings     rows of the front end and block benches at the   3 min 38 s
+crossings     rows of the front end and block benches at the   5 min 18 s
               four crossings
-mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  31 min
+mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  MM_TIME
               and ff_cold, and five runs at tt for the
               leading terms
-overload      0 to 1 mA and back at ss_hot and ff_cold, and    2 min 41 s
-              smaller steps at ss_hot
+overload      bursts of 1, 2, 3 and 5 mA held 10 us, at the    3 min 58 s
+              four locked corners
 records       all three in turn
 ============  ===============================================  ======================
 
 The wall times are the sums of the commands' times in the records of commit
-3bb9224, with the default ``RECORD_JOBS``. Each generated file names the
+78779ab, with the default ``RECORD_JOBS``, each record run beside others on
+the same 8 cores, so they are longer than a record run alone. Each generated file names the
 commit and the commands that made it, with their exit status and wall time. A run that fails or prints something
 unexpected shows there, and a missing log stops the table script with an
 error. ``RECORD_JOBS`` sets the simulations that each ``signoff sim`` call
@@ -64,47 +66,38 @@ crossing with the iota current that the bias block bench gives at that corner.
 
 .. include:: records/crossings.rst
 
-The crossings above are from ``make crossings`` on commit 3bb9224. The rows
+The crossings above are from ``make crossings`` on commit 78779ab. The rows
 judge the noise, the supply rejection and the cathode path at 0 and 500 uA
-of average photocurrent, as CI does.
+of average photocurrent, as CI does, and the supply and cathode rows from
+10 kHz to 5 GHz.
 
-Two figures miss at a crossing, each by less than 1 dB, and both stand in
-signoff/pending:
+Every row is met at every crossing. On commit 3bb9224, with the rows ending at
+2 GHz and no dampers across the post-amplifier coils, two figures missed:
+the supply rejection at ss_cold_rclow (-29.83 dB) and the cathode path at
+ff_hot_rchigh (-29.28 dB), both at 500 uA. With the dampers and the
+outputs' couplings to the taps balanced they read -35.96 and -34.43 dB; the
+worst supply figure of the crossings is now -33.99 dB at ff_hot_rchigh. The
+attempts on the way, a filtered rail and 50 ohm dampers, are in the design
+note "The supply above 2 GHz: a rail for the coils failed headroom, dampers
+across the post-amplifier coils kept it".
 
-- supply_rejection reads -29.83 dB at ss_cold_rclow (500 uA, -30.01 dB at
-  0 uA), at 2 GHz. The low capacitor corner makes the dummy's 150 fF about
-  131 fF while the testbench's photodiode stays an ideal 150 fF, so the two
-  inputs turn the ripple that vdd puts on both TIAs into unequal currents at
-  the top of the band. The locked ff_cold corner has the same capacitor
-  corner and reads -31.0 dB. This is the split of the second-version plan's
-  review (finding 31): a photodiode that does not follow the kit's MIM sets
-  a floor that the circuit does not remove.
-- cathode_path reads -29.28 dB at ff_hot_rchigh (500 uA, -32.16 dB at
-  0 uA), at 2 GHz. There the photodiode's MIM and the dummy's follow the
-  high capacitor corner together. What grows with the photocurrent is most
-  likely the main sink's drain carrying 530 uA against its switched-off copy
-  at ref, which match only with the sink near off; this was not isolated in
-  a run. By hand, about 1.3 fF of imbalance between pd and ref at 2 GHz
-  makes -30 dB through the front end's transimpedance there.
-
-Every other row is met at every crossing. The headroom is smallest at
-ss_hot_rclow (52.4 mV, the post-amplifier tails; design note "OTA cascode-gate
-reference out of headroom at hot, low-resistance corners" gives the OTA fix
-that this run followed), the bandwidth at ff_hot_rchigh (1411 MHz, against
-1446 MHz at ss_hot) and the transimpedance at ss_cold_rclow (63.57 dBohm,
-because the low resistor corner shortens Rf). The noise is highest at
-ss_hot_rclow: 370.9 nA at 500 uA and 319.9 nA at 0 uA, and 365.3 nA at
-ff_hot_rclow at 500 uA. The larger bias current there raises the sinks' and
-the post-amplifier's share, and the main sink's noise grows with its
-current. That is under the specification's 400 nA, and over the 360 nA that
-we aimed at for ss_hot at 500 uA.
+The headroom is smallest at ss_hot_rclow (52.4 mV, the post-amplifier tails;
+design note "OTA cascode-gate reference out of headroom at hot,
+low-resistance corners" gives the OTA fix that this run followed), the
+bandwidth at ff_hot_rchigh (1296 MHz, against 1325 MHz at ss_hot) and the
+transimpedance at ss_cold_rclow (63.56 dBohm, because the low resistor corner
+shortens Rf). The noise is highest at ss_hot_rclow: 372.4 nA at 500 uA and
+321.5 nA at 0 uA, and 366.7 nA at ff_hot_rclow at 500 uA. The larger bias
+current there raises the sinks' and the post-amplifier's share, and the main
+sink's noise grows with its current. That is under the specification's
+400 nA, and over the 360 nA that we aimed at for ss_hot at 500 uA.
 
 The bias block delivers up to 1.57 times its tt current at ss_hot_rclow,
 since its beta multiplier is set by a poly resistor. The OTA block bench,
 with its own load estimates, reaches 8.7 MHz with the bias block's current
-at ss_cold_rclow and ss_hot_rclow, and 50 to 60 degrees of margin alone; in
+at ss_cold_rclow and ss_hot_rclow, and 52 to 60 degrees of margin alone; in
 place, with the offset loop closed, its phase margin row reads 79.2 to
-82.4 degrees at the crossings.
+82.3 degrees at the crossings.
 
 Mismatch
 --------
@@ -166,34 +159,30 @@ sources are the first ways to lower it.
 Overload
 --------
 
-benches/records/overload.sp steps the average photocurrent from 0 to 1 mA
-with edges of 200 ps, holds it for 45 us, and steps it back for another
-45 us. It drives rx_frontend through the 150 fF photodiode model with 100 fF
-on each output, like the row benches. The offset loop has settled when the
-output offset is back within 10 mV of its value before the step. For the
-operating point the bench gives the largest shift of any node outside
-tia_core (the photodiode node, the dummy input, the coil nodes, the bias
-outputs, the integrator and the OTA's internal nodes, and both outputs)
-between the moment before the step and the end of the run. Nodes inside
-tia_core are left out because the drawn core's extraction need not keep their
-names.
+``make overload`` runs the overload row's own bench, benches/overload.sp, at
+the four locked corners with bursts of 1, 2, 3 and 5 mA; the row itself
+judges the 2 mA burst. The photodiode is its current with its junction
+beside it, a diode from pd to the cathode node with 5 ohm in series, so that
+pd cannot rise far above the cathode whatever the circuit does; the bench's
+ideal source alone would drive pd as high as the current asks. The burst
+rises from the dark, is held 10 us, and ends in the dark. The bench prints
+pd's peak while lit, the main sink's current at the light's end (read
+through an ammeter in series with it), and the time from the light's end to
+the output within 10 mV of its offset before the burst.
 
 .. include:: records/overload.rst
 
-The figures here are from ``make overload`` on commit 3bb9224. At ff_cold
-the loop takes the whole 1 mA. The offset is back within 10 mV 2.5 us after
-the rising edge and 3.7 us after the falling edge. At ss_hot it is not. The
-OTA's output stage drives the sink gate to its top (1.66 V at its peak,
-against the 1.62 V supply, as the edge couples into the gate), the sink
-carries less than the photocurrent, the TIA input falls to 0.35 V, and the
-output offset stays near 210 mV for the whole 45 us of light. The smaller
-steps place the end of the loop's range at ss_hot between 800 and 900 uA,
-which is 1.6 to 1.8 times the specification's top of 500 uA. A step of
-500 uA settles in 4.0 us there.
+The figures here are from ``make overload`` on commit 78779ab. The signoff
+command ends with exit status 1 because the 5 mA bursts take pd over the
+overload row's 1.5 V at every corner; the row holds for its own 2 mA burst
+(1.07 to 1.21 V).
 
-Once the light is off, the offset is back within 10 mV after 8.2 us at ss_hot
-and 3.7 us at ff_cold, and every listed node ends within a few nanovolts of
-its value before the step at both corners and for every step size. No node
-latches, and none stays saturated after the overload. We have not widened
-the range, because the main sink would need less degeneration at its 30 uA
-of zero light, and its noise is already the largest after the two Rf.
+During a burst the offset loop takes what its sink can give, 624 uA at
+ss_cold to 991 uA at ff_cold, and the input clamp across each Rf carries the
+rest, so pd rises only by the clamp's own drop as the burst grows: 1.21 V at
+ss_hot for 2 mA, 1.89 V for 5 mA. The anti-windup holds the integrator at the
+top of the sink's needed range with its inputs together, so recovery is the
+loop's own falling step to the dark, the same for every burst at a corner:
+7.02 us at ss_hot, 6.05 us at ss_cold, 4.89 us at tt and 3.60 us at ff_cold.
+Without the anti-windup (design note "Offset loop wound up under overload,
+and the first anti-windups that failed") the output took 8.89 us at ss_hot.

@@ -7,11 +7,16 @@ common-source TIA with shunt feedback converts the current, and an identical
 dummy TIA with 150 fF on its input gives the pseudo-differential reference.
 The dummy's 150 fF returns to its own pin, pdr, which the integrator ties to
 the photodiode's cathode node. A degenerated differential post-amplifier with
-shunt-peaked coil loads amplifies the difference. An offset-cancellation loop
+shunt-peaked coil loads amplifies the difference; a 33 ohm damper across each
+of its coils holds the loads' resonance near 2.8 GHz under a Q of 1, so
+supply ripple there does not reach the outputs. An offset-cancellation loop
 senses the outputs and sinks the average photocurrent at the TIA input, with
 a folded-cascode OTA whose NMOS output stage keeps the sink's gate drive
-referenced to vss. A beta-multiplier reference with start-up biases every
-block. The cell to instantiate is rx_frontend, and a Verilog-A model of the
+referenced to vss. Past the loop's range a diode-connected lvt NMOS across
+each feedback resistor clamps the TIA input, and an anti-windup holds the
+integrator near the top of the sink's range, so the front end
+recovers from a burst of light as from an ordinary step (`Overload`_). A
+beta-multiplier reference with start-up biases every block. The cell to instantiate is rx_frontend, and a Verilog-A model of the
 same cell is given for system simulation (see `Behavioural model`_).
 
 ::
@@ -35,9 +40,11 @@ The core (TIA, dummy TIA, cascode replica and post-amplifier) is drawn by a
 Magic script from the PDK's device generators, with the dummy's MIM returned
 to the pdr pin on its bottom edge. The picture below is made by
 doc/plot_layout.py (``make picture``). The offset loop and the bias block are
-not drawn yet, and the four peaking coils (two 5 nH coils on the
-post-amplifier loads, two 1 nH coils on the TIA loads) are SPICE subcircuits
-written by the coil generator, placed outside the core.
+not drawn yet, nor are the dampers, and the four peaking coils (two 5 nH
+coils on the post-amplifier loads, two 1 nH coils on the TIA loads) are SPICE
+subcircuits written by the coil generator, placed outside the core. The
+input clamps are drawn beside their Cf, the same in the main and the dummy
+TIA.
 
 .. image:: tia_core_layout.png
    :alt: Layout of tia_core
@@ -66,8 +73,8 @@ outn  output     differential output                   100 fF to ground
 
 pdr belongs next to the photodiode, on the same node as its cathode, so that
 ripple of that node reaches pd and the dummy's input alike (see `Supply
-rejection`_). A pdr on vss instead turns the cathode path from -30.8 dB at
-worst into +7.2 to +8.6 dB (the planted fault dummy_load_to_vss in run A).
+rejection`_). A pdr on vss instead turns the cathode path from -35.4 dB at
+worst into +6.2 to +7.3 dB (the planted fault dummy_load_to_vss in run A).
 benches/instance.sp is a deck to copy for an instance; the README gives it
 with the library to include.
 
@@ -82,16 +89,17 @@ Corner   pd (V)  Output common mode  Differential swing at   Swing of outp alone
                  (V)                 200 uA pp (mV pp)       (mV pp)
 =======  ======  ==================  ======================  ======================
 tt       0.706   1.471               367                     197
-ss_hot   0.693   1.258               423                     234
+ss_hot   0.693   1.258               422                     234
 ss_cold  0.741   1.345               404                     218
 ff_cold  0.696   1.639               310                     165
 =======  ======  ==================  ======================  ======================
 
-With no mismatch, outp sits 0.1 to 0.2 mV above outn. The peaking at ff_cold
-(0.87 dB) relies on about 166 fF on each output (the 100 fF load, the wiring
-and the offset loop's input resistors), so a next stage lighter than 100 fF
-must be checked against peaking at ff_cold (design note "Core alone peaked
-2.2 dB at ff_cold").
+With no mismatch, outp sits 0.1 to 0.2 mV above outn. With the dampers the
+response peaks 0.03 dB at ff_cold, its worst. Before them the peaking there
+(0.87 dB on commit 49ad329) relied on about 166 fF on each output (the
+100 fF load, the wiring and the offset loop's input resistors; design note
+"Core alone peaked 2.2 dB at ff_cold"). A next stage lighter than 100 fF was
+not run with the dampers.
 
 Operating conditions
 --------------------
@@ -105,7 +113,7 @@ Average photocurrent       0 to 500 uA
 Signal in the testbenches  PAM4 at 1.25 GBd, 200 uA pp around 250 uA average
 Photodiode capacitance     150 fF in the rows; 100 to 350 fF, with 0 or
                            100 ohm in series, in `Photodiode range`_
-Ripple on the cathode      at most 2.9 mV from 10 kHz to 2 GHz, for a
+Ripple on the cathode      at most 3.6 mV from 10 kHz to 5 GHz, for a
 node                       photodiode within 15 % of the dummy's 150 fF
                            (`Supply rejection`_)
 Load on each output        100 fF
@@ -126,8 +134,8 @@ ff_cold  ff       1.98      0      low
 =======  =======  ========  =====  =============
 
 The crossings of transistor and passive corners, a 300-sample mismatch run at
-three corners and an overload step are run outside CI and are described in
-"Corner runs outside CI", with the figures that they miss.
+three corners and bright bursts of 1 to 5 mA are run outside CI and are
+described in "Corner runs outside CI"; every row is met at the crossings.
 
 Results
 -------
@@ -151,90 +159,100 @@ simulated:
 Row                                                        Limit              Worst       Where            Source     Run
 =========================================================  =================  ==========  ===============  =========  ===
 Transimpedance at 10 MHz (transimpedance)                  at least 60 dBohm  63.9 dBohm  ff_cold, 0 uA    extracted  A
-Bandwidth, -3 dB (bandwidth)                               at least 750 MHz   1446 MHz    ss_hot, 500 uA   extracted  A
-In-band peaking (peaking)                                  at most 2 dB       0.87 dB     ff_cold, 0 uA    extracted  A
-Input noise, 1 MHz to 1 GHz (noise)                        at most 400 nA     331.4 nA    ss_hot, 500 uA   extracted  A
+Bandwidth, -3 dB (bandwidth)                               at least 750 MHz   1325 MHz    ss_hot, 500 uA   extracted  A
+In-band peaking (peaking)                                  at most 2 dB       0.03 dB     ff_cold, 0 uA    extracted  A
+Input noise, 1 MHz to 1 GHz (noise)                        at most 400 nA     333.7 nA    ss_hot, 500 uA   extracted  A
 THD, 200 uA pp at 100 MHz around 250 uA (thd)              at most -30 dBc    -46.8 dBc   ss_cold          extracted  A
-Output offset, worst of 30 samples (offset)                at most 10 mV      4.7 mV      tt, 500 uA       extracted  A
+Output offset, worst of 30 samples (offset)                at most 10 mV      4.2 mV      tt, 0 uA         extracted  A
 Offset loop phase margin (loop_phase_margin)               at least 60 deg    81.5 deg    ss_cold, 500 uA  extracted  A
 Power at tt, no light (power)                              at most 19 mW      11.6 mW     tt               extracted  A
-PAM4 eye ratio, 256 symbols (function_tt)                  at least 0.5       0.959       tt               extracted  A
-PAM4 eye ratio, 64 symbols (function)                      at least 0.5       0.947       ff_cold          extracted  A
-TIA and dummy TIA phase margin (tia_phase_margin)          at least 45 deg    77.5 deg    ss_cold          extracted  A
-OTA phase margin, in place (ota_phase_margin)              at least 60 deg    80.1 deg    ss_cold, 500 uA  extracted  A
-Start-up (startup)                                         at most 50 us      9.8 us      ss_cold          extracted  A
+PAM4 eye ratio, 256 symbols (function_tt)                  at least 0.5       0.968       tt               extracted  A
+PAM4 eye ratio, 64 symbols (function)                      at least 0.5       0.961       ss_hot           extracted  A
+TIA and dummy TIA phase margin (tia_phase_margin)          at least 45 deg    79.6 deg    ss_cold          extracted  A
+OTA phase margin, in place (ota_phase_margin)              at least 60 deg    80.0 deg    ss_cold, 500 uA  extracted  A
+Start-up (startup)                                         at most 50 us      11.3 us     ss_cold          extracted  A
 Coil Q at 1 GHz, each coil (coil_q)                        at least 8         8.52        tt, coil_tia     schematic  A
-Model bandwidth error (model_bandwidth)                    at most 10 %       2.2 %       tt               model      A
-Bandwidth, stretch (bandwidth_1ghz)                        at least 1000 MHz  1446 MHz    ss_hot, 500 uA   extracted  A
-Level-mismatch ratio, stretch (rlm)                        at least 0.95      0.972       ss_cold          model      A
-Supply rejection, own row (supply_rejection)               at most -30 dB     -31.0 dB    ff_cold, 500 uA  extracted  A
-Supply rejection, 30 samples, own row                      at most -25 dB     -33.4 dB    tt, 0 uA         extracted  A
+Model bandwidth error (model_bandwidth)                    at most 10 %       0.22 %      ss_cold          model      A
+Bandwidth, stretch (bandwidth_1ghz)                        at least 1000 MHz  1325 MHz    ss_hot, 500 uA   extracted  A
+Level-mismatch ratio, stretch (rlm)                        at least 0.95      0.970       ss_cold          model      A
+Supply rejection, 10 kHz to 5 GHz, own row                 at most -30 dB     -34.1 dB    ss_hot, 0 uA     extracted  A
+(supply_rejection)
+Supply rejection, 30 samples, own row                      at most -25 dB     -34.5 dB    tt, 500 uA       extracted  A
 (supply_rejection_mismatch)
-Cathode path, own row (cathode_path)                       at most -30 dB     -30.8 dB    ss_cold, 0 uA    extracted  A
+Cathode path, 10 kHz to 5 GHz, own row (cathode_path)      at most -30 dB     -35.4 dB    ss_cold, 0 uA    extracted  A
+pd's peak in a 2 mA burst, own row (overload_input)        at most 1.5 V      1.21 V      ss_hot           extracted  A
+Recovery after the burst, own row (overload_recovery)      at most 8 us       7.02 us     ss_hot           extracted  A
 Smallest VDS - VDSAT, own row (headroom)                   at least 50 mV     119 mV      ss_hot           extracted  A
 Rise past the 1 dB edge, own row (rise)                    at most 1 dB       0 dB        every corner     extracted  A
-Model transimpedance error, own row (model_gain)           at most 0.5 dB     0.07 dB     ff_cold          model      A
-Model peaking error, own row (model_peaking)               at most 0.5 dB     0.26 dB     ff_cold          model      A
-Model step settling error, own row (model_step)            at most 20 %       1.5 %       ss_hot           model      A
-Model THD error at 600 MHz, own row (model_thd_600)        at most 3 dB       0.89 dB     tt               model      A
-Model THD error at 1 mA pp, own row (model_thd_large)      at most 3 dB       1.00 dB     ss_hot           model      A
-Model noise error at 250 uA, own row (model_noise_light)   at most 5 %        2.8 %       ss_hot           model      A
-Core bandwidth, core alone (core_bandwidth)                at least 750 MHz   1697 MHz    ss_hot           extracted  B
+Model transimpedance error, own row (model_gain)           at most 0.5 dB     0.02 dB     ff_cold          model      A
+Model peaking error, own row (model_peaking)               at most 0.5 dB     0.01 dB     ff_cold          model      A
+Model step settling error, own row (model_step)            at most 20 %       1.5 %       tt               model      A
+Model THD error at 600 MHz, own row (model_thd_600)        at most 3 dB       0.90 dB     tt               model      A
+Model THD error at 1 mA pp, own row (model_thd_large)      at most 3 dB       0.35 dB     ss_hot           model      A
+Model noise error at 250 uA, own row (model_noise_light)   at most 5 %        0.29 %      ss_hot           model      A
+Model recovery error after a 2 mA burst, own row           at most 20 %       2.8 %       ss_cold          model      A
+(model_recover)
+Core bandwidth, core alone (core_bandwidth)                at least 750 MHz   1509 MHz    ss_hot           extracted  B
 =========================================================  =================  ==========  ===============  =========  ===
 
 Runs
 ~~~~
 
 A
-   ``signoff run signoff/tia.toml`` on commit 49ad329. Its last line was
-   ``SIGNOFF PASS tia: 4 passed; not applicable: logic, liberty, arcs,
-   reference, goals``. The lock, the rebuilt views, the 26 rows and the five
-   planted faults (dummy_load_to_vss, small_postamp_coils, sink_at_pedestal,
-   dead_startup and swapped_integrator_inputs) passed, and both stretch rows
-   were met. Its circuits are those of commit 3bb9224, and every row that
-   does not judge the model reads as it did there.
+   ``signoff run signoff/tia.toml`` on commit 78779ab. Its last line was
+   ``SIGNOFF OPEN tia (not signed off): 3 passed; open: faults; not
+   applicable: logic, liberty, arcs, reference, goals``. The lock, the
+   rebuilt views and the 31 rows passed, and both stretch rows were met. Five
+   of the six planted faults were caught (dummy_load_to_vss,
+   undamped_postamp_coils, sink_at_pedestal, dead_startup and
+   swapped_integrator_inputs); small_postamp_coils was not, and stands in
+   signoff/pending: with the dampers across the post-amplifier coils, 1 nH
+   coils leave the bandwidth 3.0 to 4.8 % from the model's, under the
+   model_bandwidth row's 10 % (`Model against transistors`_).
 B
-   ``signoff run signoff/core.toml`` on commit 3bb9224. Its last line was
+   ``signoff run signoff/core.toml`` on commit 78779ab. Its last line was
    ``SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals``, with
-   DRC clean, LVS matched (30 devices, 15 ports), 534 fF of extracted wiring,
+   DRC clean, LVS matched (32 devices, 15 ports), 542 fF of extracted wiring,
    a core area of 5972.9 um² and the planted fault unjoined_input_halves
    caught by LVS.
+C
+   ``make overload`` and ``make crossings`` on commit 78779ab, the records of
+   "Corner runs outside CI".
 D
-   ``make model-records`` on commit 49ad329, the model's long records
-   ("Long records on the behavioural model") on cards made by the same model
-   testbench as run A's, with three transistor points of the linearity
-   sweep at each corner.
+   ``make model-records`` on commit 363854a, whose circuits are those of run
+   A, the model's long records ("Long records on the behavioural model") on
+   cards made by the same model testbench as run A's, with three transistor
+   points of the linearity sweep at each corner.
 E
-   ``make pd-range`` on commit 3bb9224, the photodiode range
+   ``make pd-range`` on commit 78779ab, the photodiode range
    (`Photodiode range`_).
 F
-   Single ``signoff sim`` commands on commit 3bb9224, each named where its
+   Single ``signoff sim`` commands on commit 363854a, each named where its
    figure is given.
 G
-   ``make schematic-rows`` on commit 3db6ce2, which runs ``signoff sim
+   ``make schematic-rows`` on commit 78779ab, which runs ``signoff sim
    --schematic`` on benches/records/schematic_rows.toml, one simulation at a
    time, for the transimpedance, bandwidth, peaking, noise and THD rows with
    tia_core's schematic and its wire-load estimates put back (`Rows on the
    schematic`_).
 H
-   ``make datasheet-runs`` on commit c23a38b, which makes every plot of this
+   ``make datasheet-runs`` on commit 363854a, which makes every plot of this
    datasheet but the linearity plot, and the `Curves for integration`_. It
    runs the testbenches of run A's rows again (the coil testbench at 27 and
-   100 C),
-   then the group_delay, zout, low_cutoff and step testbenches, the thd
-   testbench at five more averages, the model testbench at the four corners
-   and the model's PRBS13Q eye on those cards. Every run ended with exit
-   status 0 but the coil run's, whose coil_q row is missed at 100 C by design
-   (the row holds at 27 C). It gives the same figures as run A for the
-   transimpedance, bandwidth, peaking, rise, noise at 0 uA (tt and ss_hot),
-   THD, eye (256 symbols), power, coil, supply-rejection and cathode-path
-   rows, and its model testbench and model eyes give run A's and run D's
-   figures.
+   100 C), then the group_delay, zout, low_cutoff and step testbenches, the
+   thd testbench at five more averages, the model testbench at the four
+   corners and the model's PRBS13Q eye on those cards. Every run ended with
+   exit status 0 but the coil run's, whose coil_q row is missed at 100 C by
+   design (the row holds at 27 C). It gives the same figures as run A for
+   the transimpedance, bandwidth, peaking, rise, noise at 0 uA (tt and
+   ss_hot), THD, eye (256 symbols), power, coil, supply-rejection and
+   cathode-path rows, and its model testbench and model eyes give run A's
+   and run D's figures.
 
 signoff's own table labels every row of the models configuration "met on the
 schematic", and its values.csv gives "schematic" as the netlist, although run
 A simulated tia_core from its extraction (its notes list only coil_tia, coil,
-dcoc and bias as simulated without a layout). The sources above follow the
+coil_damper, dcoc and bias as simulated without a layout). The sources above follow the
 netlists that were simulated. The specification asks for THD on the
 schematic, and run G gives -47.0 dBc at worst there (ss_cold), against
 -46.8 dBc extracted in the table above (run A).
@@ -250,22 +268,22 @@ H.
 Corner   Transimpedance at  Bandwidth (MHz)  THD (dBc)  Noise (nA)    Supply  Power
          10 MHz (dBohm)                                               (mA)    (mW)
 =======  =================  ===============  =========  ============  ======  =====
-tt       65.38, 65.37       2650, 2636       -52.1      257.5, 307.3  6.46    11.63
-ss_hot   66.65, 66.59       1453, 1446       -48.1      285.8, 331.4  5.10    8.26
-ss_cold  66.30, 66.28       1695, 1689       -46.8      236.7, 282.6  4.69    7.59
-ff_cold  63.91, 63.93       3080, 3076       -53.9      259.2, 314.0  8.60    17.03
+tt       65.38, 65.36       1778, 1771       -52.0      258.9, 308.4  6.47    11.65
+ss_hot   66.65, 66.58       1330, 1325       -48.0      288.3, 333.7  5.11    8.28
+ss_cold  66.30, 66.27       1503, 1499       -46.8      238.4, 284.0  4.70    7.61
+ff_cold  63.91, 63.93       2212, 2197       -53.8      260.1, 314.8  8.62    17.06
 =======  =================  ===============  =========  ============  ======  =====
 
-The power row holds at tt alone. At ff_cold the front end draws 17.0 mW, of
+The power row holds at tt alone. At ff_cold the front end draws 17.1 mW, of
 the 19 mW that the specification allows at tt. The noise rises with the
 photocurrent because the main sink carries it (45 to 55 nA more at 500 uA);
-the photocurrent's own shot noise is not included. At tt the response lies
-between -2.7 and -3.0 dB from 2.2 to 2.7 GHz, where the post-amplifier
-coil's resonance holds it up (the model testbench's AC run of the
-transistors, run A), so the tt bandwidth moves by several percent with small
-changes of the load. The input noise density at
-0 uA is 7.6 pA/√Hz at tt and 8.0 pA/√Hz at ss_hot near 100 MHz, rises to
-about 20 pA/√Hz at 1 MHz, and reaches 9.1 and 10.7 pA/√Hz at 1 GHz.
+the photocurrent's own shot noise is not included. The dampers across the
+post-amplifier coils leave the response without peaking at every corner but
+ff_cold (0.03 dB), and the bandwidth at tt is 1778 MHz where the undamped
+loads gave 2650 MHz (commit 49ad329); the rows' 750 and 1000 MHz are met
+with 1325 MHz at ss_hot. The input noise density at 0 uA is 7.6 pA/√Hz at tt
+and 8.0 pA/√Hz at ss_hot near 100 MHz, rises to about 20 pA/√Hz at 1 MHz,
+and reaches 9.2 and 10.9 pA/√Hz at 1 GHz.
 
 Supply rejection
 ----------------
@@ -276,10 +294,17 @@ with its own row:
 
 - the block's own path (psrr testbench, row supply_rejection): 1 V AC on vdd
   alone, the photodiode's cathode and pdr on their own quiet node, the
-  differential output per volt of vdd from 10 kHz to 2 GHz. The main sink's
+  differential output per volt of vdd from 10 kHz to 5 GHz. The main sink's
   gate drive comes from an NMOS output stage and a gate filter that return to
   vss, so the offset loop does not turn vdd into current at pd; what is left
   is the difference of the two inputs' capacitance at the top of the band.
+  The post-amplifier's loads would resonate near 2.8 GHz and lift the
+  ripple that vdd puts on both outputs, and the layout's slightest
+  difference between the two sides would turn it into a difference; 33 ohm
+  across each post-amplifier coil holds that resonance under a Q of 1, and
+  the outputs' couplings to the two taps are drawn within 0.3 fF of each
+  other (design note "The supply above 2 GHz: a rail for the coils failed
+  headroom, dampers across the post-amplifier coils kept it").
 - the cathode path (cathode testbench, row cathode_path): the cathode node
   and pdr driven together with 1 V AC, vdd quiet. The photodiode is modelled
   by a MIM of 150 fF at tt, so that it follows the kit's capacitor corner as
@@ -289,35 +314,36 @@ with its own row:
    :alt: Supply rejection and cathode path against frequency
 
    Differential output per volt of ripple against frequency at the four
-   corners, at 0 uA (solid) and 500 uA (dashed): vdd alone (top, psrr
-   testbench) and the cathode node with pdr (bottom, cathode testbench), with
-   the rows' limit of -30 dB. Extracted, run H. Generated by
-   doc/plot_datasheet.py.
+   corners, from 10 kHz to 5 GHz, at 0 uA (solid) and 500 uA (dashed): vdd
+   alone (top, psrr testbench), the outputs' common mode per volt of vdd
+   (middle, same runs) and the cathode node with pdr (bottom, cathode
+   testbench), with the rows' limit of -30 dB. Extracted, run H. Generated
+   by doc/plot_datasheet.py.
 
-=======  ================================  ============================
-Corner   vdd path, worst (dB),             Cathode path, worst (dB),
-         0 and 500 uA                      0 and 500 uA
-=======  ================================  ============================
-tt       -39.8 (2 GHz), -39.0 (5.3 MHz)    -34.3 (2 GHz), -34.9 (2 GHz)
-ss_hot   -35.8 (1.1 GHz), -35.1 (3.6 MHz)  -31.9 (2 GHz), -31.9 (2 GHz)
-ss_cold  -36.5 (1.3 GHz), -37.4 (4.0 MHz)  -30.8 (2 GHz), -32.4 (2 GHz)
-ff_cold  -31.2 (2 GHz), -31.0 (2 GHz)      -41.4 (2 GHz), -35.3 (2 GHz)
-=======  ================================  ============================
+=======  ================================  =======================  ================================
+Corner   vdd path, worst (dB),             Outputs' common mode,    Cathode path, worst (dB),
+         0 and 500 uA                      worst (dB per V of vdd)  0 and 500 uA
+=======  ================================  =======================  ================================
+tt       -43.6 (5 GHz), -39.0 (5.5 MHz)    -0.52 (10 kHz)           -40.5 (2.0 GHz), -41.5 (1.4 GHz)
+ss_hot   -34.1 (1.2 GHz), -35.1 (3.6 MHz)  -0.72 (10 kHz)           -35.5 (1.5 GHz), -43.6 (1.2 GHz)
+ss_cold  -34.6 (1.5 GHz), -35.3 (1.4 GHz)  -0.54 (10 kHz)           -35.4 (1.7 GHz), -43.2 (1.7 GHz)
+ff_cold  -38.0 (2.0 GHz), -37.4 (2.0 GHz)  -0.50 (10 kHz)           -40.2 (1.7 GHz), -35.8 (1.8 GHz)
+=======  ================================  =======================  ================================
 
-These figures are from run H, and they are run A's. With 30 mismatch
-samples at tt the vdd path reads -33.4 dB at worst (row
-supply_rejection_mismatch, run A). Seen from the sink, the main sink's gate
-lies 46.2 to 50.7 dB below vdd from 10 kHz to 300 MHz at 30 and 530 uA of
-sink current at the four corners (block testbench blk_dcoc_supply, run F:
-``signoff sim signoff/tia.toml blk_dcoc_supply --corner
-tt,ss_hot,ss_cold,ff_cold --at isink=30u,530u``). At ff_cold the kit's MIM is
-low (the dummy's 150 fF becomes about 131 fF) against the testbench's ideal
-150 fF photodiode, and the vdd path is worst there.
+These figures are from run A's psrr and cathode runs, and run H gives the
+same. The common mode is worst at the bottom of the band, where each output
+follows vdd through its load, and falls from there; no resonance lifts it
+above 0 dB. With 30 mismatch samples at tt
+the vdd path reads -34.5 dB at worst (row supply_rejection_mismatch, run A).
+Seen from the sink, the main sink's gate lies 46.2 to 50.7 dB below vdd from
+10 kHz to 300 MHz at 30 and 530 uA of sink current at the four corners
+(block testbench blk_dcoc_supply, run F: ``signoff sim signoff/tia.toml
+blk_dcoc_supply --corner tt,ss_hot,ss_cold,ff_cold --at isink=30u,530u``).
 
 A real photodiode does not follow the kit's capacitor corner. The
 cathode_ripple testbench sets an ideal photodiode 15 % above and then 15 %
 below the dummy-sized MIM at each corner and prints the ripple on the cathode
-node, at the worst frequency from 10 kHz to 2 GHz, that moves the output by
+node, at the worst frequency from 10 kHz to 5 GHz, that moves the output by
 1 % of a PAM4 level step (a third of the 200 uA pp signal). That is the
 cathode node's allowed ripple (run F: ``signoff sim signoff/tia.toml
 cathode_ripple --corner tt,ss_hot,ss_cold,ff_cold --at iavg=0,500u``):
@@ -325,15 +351,62 @@ cathode_ripple --corner tt,ss_hot,ss_cold,ff_cold --at iavg=0,500u``):
 =======  ========  ===========================  ===========================
 Corner   MIM (fF)  Allowed ripple, 0 uA (mV)    Allowed ripple, 500 uA (mV)
 =======  ========  ===========================  ===========================
-tt       149.7     3.53                         3.45
-ss_hot   170.5     4.68                         4.70
-ss_cold  170.5     4.00                         4.15
-ff_cold  130.3     2.98                         2.91
+tt       149.7     4.25                         4.11
+ss_hot   170.5     5.05                         4.99
+ss_cold  170.5     4.41                         4.51
+ff_cold  130.3     3.69                         3.60
 =======  ========  ===========================  ===========================
 
 Each figure is the smaller of the two orders. The integrator keeps the
-cathode node within 2.9 mV from 10 kHz to 2 GHz, or keeps the photodiode
-closer to 150 fF.
+cathode node within 3.6 mV from 10 kHz to 5 GHz, or keeps the photodiode
+closer to 150 fF. Before the dampers the figure was 2.9 mV at worst (10 kHz
+to 2 GHz, on commit 3bb9224); with them the response is lower at the top of
+the band, and the worst frequency lies at 1.2 to 2.1 GHz.
+
+Overload
+--------
+
+Past the offset loop's range the light that the sink cannot take flows
+through Rf, and the TIA input would rise until the photodiode's own junction
+held it, above the 1.8 V devices' rating. A diode-connected lvt NMOS (10 um
+in two fingers, length 0.15) across each Rf, from its input side to out,
+stops that: in normal operation out sits above the input and the clamp is
+off, and under overload pd rises only by the clamp's drop above the TIA's
+output floor. The dummy TIA has the same clamp, drawn alike. While the loop
+is out of range the OTA would drive its output, int, to its rail; an
+anti-windup in dcoc compares a 1/16 replica of the sink's current with
+45 uA and, as the sink nears the top of its range, draws on the
+integrator's non-inverting input, so the OTA holds int with its inputs
+together, and integration resumes as soon as the light ends.
+
+The overload testbench (benches/overload.sp) models the photodiode as its
+current with its junction beside it, a diode from pd to the cathode node
+with 5 ohm in series, and sends a burst from the dark, held 10 us, then
+dark again. Its own rows judge a 2 mA burst, four times the largest average:
+pd's peak while lit (overload_input, at most 1.5 V, under the cathode's
+lowest 1.62 V and the 1.98 V rating) and the time from the light's end to
+the output within 10 mV of its offset before the burst (overload_recovery,
+at most 8 us). ``make overload`` (run C) repeats it at 1, 2, 3 and 5 mA:
+
+=======  ===============  ===============  ================  ===============
+Corner   pd's peak, 2 mA  pd's peak, 5 mA  Sink at the       Recovery, every
+         (V)              (V)              light's end (uA)  burst (us)
+=======  ===============  ===============  ================  ===============
+tt       1.131            1.694            808 to 830        4.89 to 4.90
+ss_hot   1.211            1.885            780 to 813        7.01 to 7.02
+ss_cold  1.188            1.795            624 to 635        6.05
+ff_cold  1.067            1.570            962 to 991        3.60 to 3.63
+=======  ===============  ===============  ================  ===============
+
+The sink's current at the light's end is where the loop runs out at that
+corner: light beyond it flows through the clamp. Recovery does not depend on
+the burst, since the integrator never leaves the anti-windup's hold; it is
+the loop's own falling step to the dark, where its corner is lowest (65 kHz
+at ss_hot). pd stays under 1.5 V up to 3 mA at every corner (1.435 V at
+ss_hot) and under the 1.98 V rating at 5 mA. The model follows: its
+recovery is within 2.8 % of the transistors' at each corner (model_recover
+row, `Model against transistors`_). The testbench's own figures at 2 mA are
+run A's.
 
 Rows on the schematic
 ---------------------
@@ -352,11 +425,14 @@ less than in the layout. The other cells are simulated as in every run.
 
 .. include:: records/schematic_rows.rst
 
-Every row that it ran is met. The estimates leave THD where it was
-(-47.01 dBc at ss_cold without them) but matter for peaking: without them
-the schematic peaks 2.21 dB at ff_cold and 0 uA, over the 2 dB limit
-(``signoff sim signoff/tia.toml thd ac --schematic --corner ss_cold,ff_cold
--j 1`` on commit 3db6ce2). The extraction peaks 0.87 dB there (run A).
+Every row that it ran is met. On commit 3db6ce2, before the dampers, the
+estimates left THD where it was (-47.01 dBc at ss_cold without them) but
+mattered for peaking: without them the schematic peaked 2.21 dB at ff_cold
+and 0 uA, over the 2 dB limit (``signoff sim signoff/tia.toml thd ac
+--schematic --corner ss_cold,ff_cold -j 1`` on that commit). With the
+dampers the schematic with its estimates peaks 0.05 dB there, and the
+extraction 0.03 dB (run A); the schematic without its estimates was not run
+again.
 
 Photodiode range
 ----------------
@@ -367,10 +443,10 @@ with 0 and 100 ohm in series, at tt and ss_hot with no photocurrent:
 
 .. include:: records/pd_range.rst
 
-With 350 fF behind 100 ohm the front end keeps 1012 MHz and 324.5 nA at
-ss_hot, and no case peaks. The series resistance costs more bandwidth than
-the capacitance alone at tt, where the response near -3 dB is flat (2650 MHz
-with 150 fF, 2150 MHz behind 100 ohm). The dummy's 150 fF stays as it is, so a photodiode far from 150 fF also
+With 350 fF behind 100 ohm the front end keeps 972 MHz and 327.6 nA at
+ss_hot, over the specification's 750 MHz and under the 1000 MHz of the
+stretch row, which is judged with 150 fF; no case peaks. At 150 fF, 100 ohm
+in series costs 74 MHz at tt (1778 against 1704 MHz) and 43 MHz at ss_hot. The dummy's 150 fF stays as it is, so a photodiode far from 150 fF also
 unbalances the cathode path (`Supply rejection`_).
 
 Area
@@ -383,12 +459,15 @@ tia_core, drawn                     5973 um²            run B
 coil (5 nH), two                    0.124 mm² each      square of its 352 um
 coil_tia (1 nH), two                0.114 mm² each      square of its 338 um
 Offset loop and bias block          not drawn           none
+Dampers (coil_damper)               not drawn           none
 ==================================  ==================  ==========================
 
 The four coils take 0.476 mm², so they set the front end's area. The offset
-loop and the bias block have no layout yet, so the total area is not known.
+loop, the bias block and the dampers have no layout yet, so the total area is
+not known. The dampers' twelve resistor bodies take 157 um² (5.73 by
+2.28 um each), before their heads, spacing and wiring.
 Summed from their netlists, their MIM plates take 9,604 um² (dcoc 6,948,
-ota 2,656) and their resistor bodies 1,685 um², before spacing and wiring.
+ota 2,656) and their resistor bodies 1,762 um², before spacing and wiring.
 Every capacitor there is a MIM unit of at most 30 by 30 um and every
 resistor a width that the kit's generators draw (tests/test_drawable_sizes.py).
 
@@ -435,27 +514,27 @@ These curves describe the front end as the next stage and the link see it.
 They come from run H with the core extracted, at the four corners and, where
 the average photocurrent matters, at 0 and 500 uA. No row judges them.
 
-=======  ==========  ===================  ===================  ===========  ===========
-Corner   Delay at    Delay spread,        Delay spread,        Zout at 10   Zout peak
-         1 GHz (ps)  10 MHz to 1 GHz,     30 MHz to 1 GHz,     MHz and      near 2.9
-                     0 and 500 uA (ps)    0 and 500 uA (ps)    1 GHz (ohm)  GHz (ohm)
-=======  ==========  ===================  ===================  ===========  ===========
-tt       170.8       42.0, 105.3          11.6, 17.6           577, 585     1207
-ss_hot   234.4       39.4, 92.3           15.1, 18.7           690, 694     1199
-ss_cold  206.7       39.3, 106.0          13.0, 17.9           660, 665     1264
-ff_cold  127.4       29.7, 74.1           7.9, 16.0            479, 488     1189
-=======  ==========  ===================  ===================  ===========  ===========
+=======  ==========  =================  =================  ===========  ===============
+Corner   Delay at    Delay spread,      Delay spread,      Zout at 10   Zout highest
+         1 GHz (ps)  10 MHz to 1 GHz,   30 MHz to 1 GHz,   MHz and      above 10 MHz
+                     0 and 500 uA (ps)  0 and 500 uA (ps)  1 GHz (ohm)  (ohm)
+=======  ==========  =================  =================  ===========  ===============
+tt       193.7       54.5, 117.8        24.1, 30.1         576, 597     598 at 1.20 GHz
+ss_hot   250.6       45.1, 98.1         20.4, 24.3         690, 705     705 at 0.96 GHz
+ss_cold  226.0       47.9, 114.7        21.4, 26.5         659, 678     678 at 1.05 GHz
+ff_cold  154.3       47.1, 91.5         25.2, 33.2         479, 499     502 at 1.38 GHz
+=======  ==========  =================  =================  ===========  ===============
 
-=======  =================  ===========  ===========  ==================
-Corner   Low-frequency      Settling,    Settling,    Swing at 200 uA
-         corner, 0 and      transistors  model (us)   pp, 100 to 500 uA
-         500 uA (kHz)       (us)                      (mV pp)
-=======  =================  ===========  ===========  ==================
-tt       88.5, 233.7        2.79         2.74         366 to 367
-ss_hot   64.7, 171.5        3.97         3.91         420 to 423
-ss_cold  66.4, 193.8        3.62         3.59         403 to 405
-ff_cold  121.5, 305.1       2.04         2.02         310 to 311
-=======  =================  ===========  ===========  ==================
+=======  =============  ===========  ==========  =================
+Corner   Low-frequency  Settling,    Settling,   Swing at 200 uA
+         corner, 0 and  transistors  model (us)  pp, 100 to 500 uA
+         500 uA (kHz)   (us)                     (mV pp)
+=======  =============  ===========  ==========  =================
+tt       88.4, 233.6    2.80         2.76        366 to 367
+ss_hot   64.7, 171.4    3.99         3.93        420 to 423
+ss_cold  66.4, 193.7    3.62         3.58        403 to 404
+ff_cold  121.4, 304.9   2.05         2.01        310 to 311
+=======  =============  ===========  ==========  =================
 
 Group delay
 ~~~~~~~~~~~
@@ -463,14 +542,15 @@ Group delay
 The group delay is -dφ/dω of (outp - outn) over the photocurrent, taken
 from an AC sweep at 100 points a decade (group_delay testbench). The figure
 asked of it is its spread, maximum less minimum, from 10 MHz to 1 GHz, which
-reads 30 to 42 ps with no light and 74 to 106 ps at 500 uA. Most of that
+reads 45 to 55 ps with no light and 92 to 118 ps at 500 uA. Most of that
 spread lies under 30 MHz, where the response still shows the offset loop,
 and moves with the photocurrent as the loop does. The transimpedance peaks
 near 1 MHz, 0.34 to 0.35 dB above its 10 MHz value with no light and 0.82
 to 0.96 dB at 500 uA, before it falls to the loop's corner, and the delay
 dips near 6.5 to 12 MHz as that peak rolls off. From 30 MHz to 1 GHz the
-delay is flat within 8 to 19 ps, and it rises slowly toward 1 GHz.
-The delay at 1 GHz does not move with the photocurrent (within 0.2 ps).
+delay stays within 20 to 33 ps, most of it the rise toward 1 GHz, where the
+response begins to fall. The delay at 1 GHz does not move with the
+photocurrent (within 0.1 ps).
 
 .. figure:: plots/group_delay.png
    :alt: Group delay against frequency at four corners
@@ -487,13 +567,13 @@ Output impedance
 The zout testbench drives 1 A AC into outp and out of outn, with no load on
 the outputs, so the curve is the block's own and the next stage adds its
 capacitance to it. The impedance is set by the post-amplifier's shunt-peaked
-loads: 478 to 694 ohm, almost resistive, from 10 MHz to 1 GHz, and a peak of
-1189 to 1264 ohm near 2.9 GHz, where the post-amplifier coils resonate with
-the output nodes. From 10 MHz up the photocurrent moves it by at most 3 ohm.
-Below 10 MHz, where the offset loop acts, it rises a little (up to 765 ohm
-at 1 MHz, ss_hot, 500 uA). The next stage's capacitance moves the resonance
-lower, and a next stage lighter than the testbenches' 100 fF on each pin
-must be checked against peaking at ff_cold (see `Pins`_).
+loads: 479 to 705 ohm, almost resistive, from 10 MHz to 1 GHz, highest near
+1 to 1.4 GHz (at most 705 ohm, ss_hot) and falling beyond. The dampers
+across the post-amplifier coils take out the resonance near 2.9 GHz that the
+undamped loads showed (1189 to 1264 ohm there on commit 49ad329); at 2.9 GHz
+the impedance now reads 461 to 597 ohm. From 10 MHz up the photocurrent
+moves it by at most 3 ohm. Below 10 MHz, where the offset loop acts, it
+rises a little (up to 764 ohm at 1 MHz, ss_hot, 500 uA).
 
 .. figure:: plots/output_impedance.png
    :alt: Differential output impedance against frequency
@@ -508,15 +588,15 @@ Offset loop
 
 The offset loop puts a high-pass corner on the transimpedance, the -3 dB
 point under its 10 MHz value (low_cutoff testbench, 100 Hz to 20 MHz): 65
-to 122 kHz with no light and 172 to 305 kHz at 500 uA, where the main sink's
+to 121 kHz with no light and 171 to 305 kHz at 500 uA, where the main sink's
 transconductance is larger. The corner's time constant is 0.5 to 2.5 us, or
 650 to 3100 symbols at 1.25 GBd. As with any AC coupling, a pattern whose
 average drifts over that span moves its levels.
 
 After a step of light from 0 to 500 uA (10 ns edge at 1 us, the model
-testbench's step), the differential output jumps by 528 to 636 mV and comes
-back to within 10 mV of its level before the step in 2.04 to 3.97 us (step
-testbench). The model testbench's own step takes 2.02 to 3.91 us, within
+testbench's step), the differential output jumps by 527 to 625 mV and comes
+back to within 10 mV of its level before the step in 2.05 to 3.99 us (step
+testbench). The model testbench's own step takes 2.01 to 3.93 us, within
 1.5 % of the transistors' (the model_step row, `Model against
 transistors`_).
 
@@ -540,7 +620,7 @@ The offset loop takes the average photocurrent at the input, so the swing
 for a given signal hardly depends on it. With 200 uA pp at 100 MHz (the thd
 testbench at 100, 175, 325, 400 and 500 uA, and at 250 uA in run H's thd
 run) the differential swing changes by at most 3 mV pp from 100 to 500 uA at
-any corner, and THD by at most 0.4 dB (ss_hot, -48.1 to -47.7 dBc). Averages
+any corner, and THD by at most 0.5 dB (ss_hot, -48.1 to -47.6 dBc). Averages
 under 100 uA were not run, because the sine's trough would take the
 photocurrent below zero.
 
@@ -568,8 +648,8 @@ None is drawn by hand.
    four corners: the extracted front end at 0 uA (solid) and 500 uA (dashed)
    average photocurrent (ac testbench), and the behavioural model at 0 uA
    (dotted, the model testbench's own AC run), with the row's 60 dBohm and
-   the specification's 750 MHz bandwidth limit marked. Run H. Near 2.5 GHz
-   at ff_cold the model peaks 1.18 dB against the transistors' 0.92 dB.
+   the specification's 750 MHz bandwidth limit marked. Run H. At ff_cold the
+   model peaks 0.02 dB against the transistors' 0.03 dB.
    Generated by doc/plot_datasheet.py.
 
 .. figure:: plots/noise.png
@@ -669,6 +749,10 @@ Input               v_in, c_in, r_in, l_in, c_dummy             the level at pd,
                                                                 capacitance at pd, the R and L of the TIA
                                                                 loop's input, and the dummy's capacitance
                                                                 to pdr, whose current the TIA subtracts
+Input, overload     v_floor, v_ceiling, r_f, i_clamp,           the input's static law past the loop's
+                    r_clamp, i_turn, v_turn                     range: Rf's drop above the TIA's output
+                                                                floor and below its ceiling, and the
+                                                                input clamp taking over past i_clamp
 TIA noise           in_white, en, c_pd                          a white input noise current, and a voltage
                                                                 noise en that reaches the input as
                                                                 en·ω·(c_in + c_pd)
@@ -683,11 +767,14 @@ Post-amplifier      gm, f_gm, v_bend_pa, k2_pa, i_hi, i_lo,     each side's driv
                                                                 clipped at the tail's limits, into R_L,
                                                                 and the output node's own capacitance and
                                                                 resistance
-Coil                r_coil, l_coil, c_coil, r_shunt             the post-amplifier coil's series r and L,
+Coil                r_coil, l_coil, c_coil, r_shunt, r_damp     the post-amplifier coil's series r and L,
                                                                 its capacitance and the loss in series
-                                                                with that capacitance
+                                                                with that capacitance, and the damper
+                                                                across the coil
 Offset loop         f_int, a_int, loop_sign, f_gate, v_gate0,   the integrator (unity-gain frequency, DC
-                    v_rail_lo, v_rail_hi, v_os                  gain, sign), held between the OTA's rails,
+                    v_rail_lo, v_rail_hi, anti_windup, v_os     gain, sign), held hard between the OTA's
+                                                                rails or at the anti-windup's top (with
+                                                                its inputs held where anti_windup is 1),
                                                                 the gate filter, the sink's gate at rest,
                                                                 and the offset at which the loop settles
 Main sink           vth_s, beta_s, r_s, n_s, i_top_s, m_top_s   the sink's current against its gate: a
@@ -744,69 +831,92 @@ Corner   Bandwidth,   Bandwidth,   Error (%)  Zt at 10 MHz,  Zt at 10 MHz,  Peak
          model (MHz)  transistors             model (dBohm)  transistors    model (dB)  transistors
                       (MHz)                                  (dBohm)                    (dB)
 =======  ===========  ===========  =========  =============  =============  ==========  ===========
-tt       2726         2666         2.23       65.44          65.38          0           0
-ss_hot   1454         1452         0.15       66.67          66.65          0           0
-ss_cold  1689         1695         0.35       66.31          66.30          0           0
-ff_cold  3097         3080         0.55       63.98          63.91          1.18        0.92
+tt       1782         1779         0.17       65.40          65.38          0           0
+ss_hot   1331         1330         0.10       66.66          66.65          0           0
+ss_cold  1500         1503         0.22       66.31          66.29          0           0
+ff_cold  2215         2211         0.15       63.93          63.91          0.02        0.03
 =======  ===========  ===========  =========  =============  =============  ==========  ===========
 
 Off the fitting point, each against its own row (model_step within 20 %,
 model_thd_600 and model_thd_large within 3 dB, model_noise_light within
 5 %):
 
-=======  ==================  ==================  =================  =================  =================
-Corner   Step 0 to 500 uA,   THD, 200 uA pp at   THD, 1 mA pp at    Noise at 250 uA,   Noise at 0 uA,
-         settling, model /   600 MHz around      100 MHz around     model /            model / noise
-         transistors (us)    250 uA, model /     500 uA, model /    transistors (nA)   row (nA)
-                             transistors (dBc)   transistors (dBc)
-=======  ==================  ==================  =================  =================  =================
-tt       2.74 / 2.79         -43.9 / -43.0       -19.2 / -19.0      300.3 / 300.5      259.6 / 257.5
-ss_hot   3.91 / 3.97         -34.1 / -34.2       -16.6 / -15.7      315.7 / 324.9      282.9 / 285.8
-ss_cold  3.59 / 3.62         -36.9 / -36.7       -14.7 / -14.7      281.3 / 276.5      240.8 / 236.7
-ff_cold  2.02 / 2.04         -48.5 / -48.5       -23.9 / -23.6      309.8 / 305.5      263.5 / 259.2
-=======  ==================  ==================  =================  =================  =================
+=======  =================  =================  =================  ================  ==============
+Corner   Step 0 to 500 uA,  THD, 200 uA pp at  THD, 1 mA pp at    Noise at 250 uA,  Noise at 0 uA,
+         settling, model /  600 MHz around     100 MHz around     model /           model / noise
+         transistors (us)   250 uA, model /    500 uA, model /    transistors (nA)  row (nA)
+                            transistors (dBc)  transistors (dBc)
+=======  =================  =================  =================  ================  ==============
+tt       2.76 / 2.80        -44.7 / -43.8      -19.0 / -19.0      301.3 / 301.4     260.7 / 258.9
+ss_hot   3.93 / 3.98        -35.0 / -34.9      -16.2 / -15.8      327.6 / 326.6     289.4 / 288.3
+ss_cold  3.58 / 3.63        -37.5 / -37.4      -14.5 / -14.7      278.4 / 277.6     240.1 / 238.4
+ff_cold  2.01 / 2.04        -49.0 / -49.0      -23.6 / -23.4      305.4 / 306.1     261.8 / 260.1
+=======  =================  =================  =================  ================  ==============
 
 The step is 0 to 500 uA of photocurrent at 1 us with a 10 ns edge, and the
 settling time runs until the differential output stays within 10 mV of its
 level before the step. THD is of the differential output, from the last four
 periods of runs that start at the closed-loop operating point. Noise is
-integrated from 1 MHz to 1 GHz. The worst errors are 1.5 % on the step
-(ss_hot), 0.9 dB at 600 MHz (tt), 1.0 dB at 1 mA pp (ss_hot) and 2.8 % on the
-noise under light (ss_hot). At 100 MHz and 200 uA pp around 250 uA, the thd
-row's point, the model gives -49.2, -44.3, -43.2 and -52.8 dBc against the
-transistors' -52.1, -48.1, -46.8 and -53.9 dBc: 1.1 to 3.8 dB pessimistic,
+integrated from 1 MHz to 1 GHz. The worst errors are 1.5 % on the step (tt),
+0.9 dB at 600 MHz (tt), 0.35 dB at 1 mA pp (ss_hot) and 0.29 % on the noise
+under light (ss_hot). At 100 MHz and 200 uA pp around 250 uA, the thd row's
+point, the model gives -49.2, -44.4, -43.4 and -52.5 dBc against the
+transistors' -52.0, -48.0, -46.8 and -53.8 dBc: 1.3 to 3.6 dB pessimistic,
 because the transistors' HD2 dips near 100 MHz, where the TIA's and the
 post-amplifier's even terms cancel, and the model's one zero does not follow
 the dip (design note "Model distortion fitted at the TIA's taps missed the
-output at 600 MHz"). The model's 256-symbol eye gives RLM 0.985, 0.976,
-0.972 and 0.993 and eye ratios 0.965, 0.970, 0.970 and 0.938 at tt, ss_hot,
-ss_cold and ff_cold, where the transistors give 0.959 at tt (function_tt
-row) and RLM 0.980 (run H).
+output at 600 MHz"). The model's 256-symbol eye gives RLM 0.986, 0.978,
+0.970 and 0.993 and eye ratios 0.975, 0.965, 0.968 and 0.969 at tt, ss_hot,
+ss_cold and ff_cold, where the transistors give 0.968 at tt (function_tt
+row) and RLM 0.981 (run A's eye_tt run).
 
-The sink's ceiling, where the offset loop runs out with the OTA at its upper
-rail, reads 1234 uA at tt, 918 uA at ss_hot, 1030 uA at ss_cold and
-1525 uA at ff_cold in the offset loop's block run, less its 30 uA pedestal
-of average photocurrent. The model runs out at the same current, and the
-transistors' whole front end runs out between 800 and 900 uA at ss_hot (the
-overload records of "Corner runs outside CI"), where its input node has
-moved.
+Through an overload, on the overload testbench's 2 mA burst (model_recover
+within 20 %):
+
+=======  =====================  ================  =====================  ====================
+Corner   Recovery after a 2 mA  pd's peak in the  Sink's ceiling in the  Transistors run out,
+         burst, model /         burst, model /    offset loop's block    overload record
+         transistors (us)       transistors (V)   run (uA)               (uA)
+=======  =====================  ================  =====================  ====================
+tt       4.90 / 4.89            1.10 / 1.13       819                    808 to 830
+ss_hot   7.03 / 7.02            1.19 / 1.21       822                    780 to 813
+ss_cold  6.22 / 6.05            1.15 / 1.19       641                    624 to 635
+ff_cold  3.64 / 3.60            1.03 / 1.07       978                    962 to 991
+=======  =====================  ================  =====================  ====================
+
+The model's integrator stops where the offset loop's block run puts the OTA
+with the output's difference at its clip: at the anti-windup's top, which
+the block run finds at every corner, with the OTA's inputs held together
+(anti_windup = 1 in every card), and its sink stops at the ceiling that the
+block run gives there. The transistors' whole front end runs out within
+1.5 % of that ceiling (the overload record gives the sink's current at the
+light's end, which grows a little with the burst). The model's pd
+peaks 0.02 to 0.04 V below the transistors', from the input clamp's law
+fitted on the TIA block's wide sweep.
 
 Two planted faults move figures of the model, each in run A's faults check.
-small_postamp_coils puts the TIA's 1 nH coil on the post-amplifier loads at
-the top level, a slip that the block runs do not see: the bandwidth error
-reads 49.3 % at tt, 7.6 % at ss_hot, 10.6 % at ss_cold and 33.8 % at
-ff_cold, and the model_bandwidth row fails. sink_at_pedestal gives the
-model's sink its slope at the 30 uA pedestal over its whole range, the first
-model's form: its step settles in 5.3 us at ff_cold and not within its 40 us
-run at the other corners, 162 to 1336 % off the transistors, and the
-model_step row fails.
+undamped_postamp_coils leaves the dampers out of the top level, a slip that
+the block runs, which carry their own damper, do not see: the bandwidth
+error reads 13.4 % at tt, 1.6 % at ss_hot, 4.1 % at ss_cold and 27.0 % at
+ff_cold, and the model_bandwidth row fails. small_postamp_coils puts the
+TIA's 1 nH coil on the post-amplifier loads at the top level: with the
+dampers the bandwidth error reads only 4.5 % at tt, 4.8 % at ss_hot and
+ss_cold and 3.0 % at ff_cold, under the row's 10 %, so the fault is no
+longer caught and stands in signoff/pending as a listed miss (on commit
+49ad329, before the dampers, it read 7.6 to 49.3 %). sink_at_pedestal gives
+the model's sink its slope at the 30 uA pedestal over its whole range, the
+first model's form:
+its step does not settle within its 40 us run at any corner, 904 to 1859 %
+off the transistors, and the model_step row fails.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
 - The model has no supply path, so it shows no supply rejection. The dummy's
   capacitance to pdr cancels the cathode's ripple at pd exactly, where the
-  transistors leave -30.8 dB at worst (`Supply rejection`_).
+  transistors leave -35.4 dB at worst (`Supply rejection`_). Its
+  post-amplifier coils have no supply end, so the outputs' common mode is
+  not modelled either.
 - The static curves hold within the sweeps of the block runs. Past about -460 uA
   at ss_hot the TIA's taps fold back, which the model does not follow
   (design note "The TIA's static curve folds back at ss_hot"), and the
@@ -818,8 +928,10 @@ Limits of the model
   law of fitted slope, because OpenVAF's noise through an internal node with
   ddt gives nothing in ngspice's .noise. Its integral holds within 2.2 to
   4.1 % of the block runs (fit_sink_noise_pct of run A).
-- The input node's large-signal movement is not modelled: pd sits at v_in
-  behind a linear r_in and l_in.
+- The input node follows a static law past the loop's range (Rf's drop and
+  the clamp, fitted on the TIA block's wide sweep), but its small-signal
+  input is a linear r_in and l_in. The photodiode and its junction stay in
+  the deck, outside the model, as they stay outside the transistor cell.
 - Noise sources act in .noise only. A transient run of the model, like the
   eyes here, is noiseless.
 - The supply current is fixed, and vdd in the card only sets the deck's
@@ -834,9 +946,9 @@ What was not checked
 - The model was set beside the transistors in AC with no light, in noise
   at 0 and 250 uA, in THD at 100 MHz (200 uA pp) and 600 MHz (200 uA pp)
   around 250 uA and at 100 MHz (1 mA pp) around 500 uA, and in its settling
-  after a 0 to 500 uA step (`Model against transistors`_). Photodiodes other
-  than 150 fF, the 500 to 0 uA step and steps past the sink's ceiling were
-  not compared with the transistors.
+  after a 0 to 500 uA step, and through a 2 mA burst (`Model against
+  transistors`_). Photodiodes other than 150 fF, the 500 to 0 uA step and
+  bursts other than 2 mA were not compared with the transistors.
 - The level-mismatch ratio is computed from the formula of IEEE 802.3bs,
   clause 120D.3.1.2, as recalled, without reading the standard:
   RLM = min(3·ES1, 3·ES2, 2 - 3·ES1, 2 - 3·ES2), with ES1 = (V1 - Vmid) /
@@ -854,8 +966,13 @@ What was not checked
   resistivity of 10 ohm cm and a current depth of 100 um, both assumed,
   because the PDK gives neither. The shield takes the substrate out of Q, but
   the shield's own strips are modelled, not drawn.
-- The offset loop and the bias block have no layout, so they are simulated
-  from their netlists with wire-load estimates, and their area is not known.
+- The offset loop, the bias block and the dampers have no layout, so they
+  are simulated from their netlists with wire-load estimates, and their
+  area is not known.
+- The overload testbench's photodiode junction is a diode of our choosing
+  (saturation current 1e-14 A, ideality 1, 5 ohm in series, no
+  capacitance of its own), not a measured photodiode; the 1.5 V row holds
+  it under the cathode node, where it does not conduct.
 - Wire resistance was not simulated, because the extraction holds
   capacitance only: no drop on the ground or supply lines, and no series
   resistance in the input, feedback or output wiring.
@@ -878,7 +995,7 @@ What was not checked
 - The ac testbench starts at 1 MHz, so no row holds the response below it.
   The offset loop's low-frequency corner comes from the low_cutoff testbench
   of run H (`Curves for integration`_), which has no row. The
-  supply-rejection testbenches start at 10 kHz.
+  supply-rejection testbenches run from 10 kHz to 5 GHz.
 - Supply rejection and the cathode path were simulated with AC analyses
   only: no large ripple in transient, and no ripple on vss.
 - Mismatch was run with 30 samples at tt in CI, for the offset and the

@@ -36,9 +36,10 @@ files list the commands with their exit status and wall time. A point that
 fails is kept in the tables as failed, with its reason, and a missing log or
 result file stops the table script with an error.
 
-The figures here come from ``make model-records`` on commit 49ad329, the
-commit of ``signoff run signoff/tia.toml`` in the datasheet (run A), whose
-model bench makes the same cards. Nothing failed.
+The figures here come from ``make model-records`` on commit 363854a, whose
+circuits and model bench are those of commit 78779ab, the commit of ``signoff
+run signoff/tia.toml`` in the datasheet (run A), so it makes the same cards.
+Nothing failed.
 
 Long eye
 --------
@@ -64,14 +65,17 @@ interpolated on a scan of 1/256 UI.
 .. include:: records/model_eye.rst
 
 The long pattern closes the eyes further than the model bench's de Bruijn
-pattern does, to an eye ratio of 0.855 at tt against 0.965, and RLM comes
-out 0.005 to 0.008 lower than the bench's figure. The eyes are narrowest at
-ss_hot (0.814 UI), where the bandwidth is lowest, and lowest relative to the
-swing at ff_cold (ratio 0.812 against 0.938 on the bench's pattern), where
-the model peaks 1.18 dB. The three eyes of a corner differ by less than
-0.002 UI in width. The second model's eyes are closed further than the first
-model's were (0.914 at tt in the records made on commit 3bb9224), because its TIA bends and its distortion rises
-with frequency, as the transistors' do.
+pattern does, to an eye ratio of 0.874 at tt against 0.975, and RLM comes
+out 0.006 to 0.007 lower than the bench's figure. The eyes are narrowest at
+ss_hot (0.793 UI), where the bandwidth is lowest, and lowest relative to the
+swing at ff_cold (ratio 0.853 against 0.969 on the bench's pattern). The
+three eyes of a corner differ by less than 0.002 UI in width. On commit
+49ad329, before the dampers, the ff_cold eye read 0.812 with the model
+peaking 1.18 dB there; the dampers took the peaking out (0.02 dB now) and
+the eyes at the four corners now lie within 0.026 of each other. The
+second model's eyes are closed further than the first model's were (0.914
+at tt in the records made on commit 3bb9224), because its TIA bends and its
+distortion rises with frequency, as the transistors' do.
 
 The raw record stays in build/records/model_eye/CORNER/model_eye_long.raw
 (vectors time, v(outp) and v(outn)) for the datasheet's plot of the long eye.
@@ -99,17 +103,19 @@ than 3 dB off the transistors is noted beside it.
 .. include:: records/model_linearity.rst
 
 The model's distortion hardly depends on the average photocurrent. Between
-125 and 500 uA its THD at 200 uA pp moves by at most 0.04 dB, because the
+125 and 500 uA its THD at 200 uA pp moves by at most 0.1 dB, because the
 model's offset loop takes the average out at the input, so both static
 curves see the signal alone. At 500 and 1000 uA pp around 500 uA the
-model falls within 1.0 dB of the transistors at every corner. At 200 uA pp
-around 250 uA,
-the thd row's point, the model gives 1.1 to 3.8 dB more distortion than the
-transistors, more than 3 dB at ss_hot (3.8 dB) and ss_cold (3.6 dB): near
-100 MHz the transistors' HD2 dips where the TIA's and the post-amplifier's
-even terms cancel, and the model's rise does not follow the dip, so it is
-pessimistic there. Its THD rises by 6.6 to 7.3 dB from 50 to 100 uA pp,
-where the even-order terms lead, and by 13.8 to 15.6 dB from 500 to
-1000 uA pp around 500 uA, where the clips take over. At 1 mA pp around
-500 uA the gain has fallen by 1.32 dB at ff_cold, 2.31 dB at tt, 3.14 dB at
-ss_hot and 4.14 dB at ss_cold.
+model falls within 0.8 dB of the transistors at every corner. At 200 uA pp
+around 250 uA, the thd row's point, the model gives 1.3 to 3.6 dB more
+distortion than the transistors, more than 3 dB at ss_hot (3.6 dB) and
+ss_cold (3.4 dB): near 100 MHz the transistors' HD2 dips where the TIA's and
+the post-amplifier's even terms cancel, and the model's rise does not follow
+the dip, so it is pessimistic there. The HD2 and HD3 columns of
+doc/records/transistor_thd.csv show it: at ss_hot the model's HD2 reads
+-47.3 dBc against the transistors' -53.6 dBc, while the two HD3 lie within
+1.9 dB. Its THD rises by 6.6 to 7.2 dB from 50 to 100 uA pp, where the
+even-order terms lead, and by 14.2 to 15.8 dB from 500 to 1000 uA pp around
+500 uA, where the clips take over. At 1 mA pp around 500 uA the gain has
+fallen by 1.33 dB at ff_cold, 2.30 dB at tt, 3.13 dB at ss_hot and 4.10 dB at
+ss_cold.

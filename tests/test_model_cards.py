@@ -40,12 +40,18 @@ def test_a_parameter_without_a_row_fails(tmp_path, capsys):
     assert "no row for k3_tia" in capsys.readouterr().err
 
 
+def card_without(prefix):
+    return "".join(line for line in CARD.read_text().splitlines(keepends=True)
+                   if not line.startswith(prefix))
+
+
+def tabulates(folder, tmp_path):
+    return model_cards.main([str(folder), "--source", "a test", "--out",
+                             str(tmp_path / "cards.rst")])
+
+
 def test_a_missing_parameter_fails(tmp_path, capsys):
-    text = "".join(line for line in CARD.read_text().splitlines(keepends=True)
-                   if not line.startswith("+ r_shunt="))
-    folder = cards_folder(tmp_path, text)
-    assert model_cards.main([str(folder), "--source", "a test", "--out",
-                             str(tmp_path / "cards.rst")]) == 1
+    assert tabulates(cards_folder(tmp_path, card_without("+ r_shunt=")), tmp_path) == 1
     assert "no r_shunt" in capsys.readouterr().err
 
 
@@ -58,11 +64,7 @@ def test_a_missing_corner_fails(tmp_path, capsys):
 
 
 def test_a_card_without_its_temperature_fails(tmp_path, capsys):
-    text = "".join(line for line in CARD.read_text().splitlines(keepends=True)
-                   if not line.startswith(".temp"))
-    folder = cards_folder(tmp_path, text)
-    assert model_cards.main([str(folder), "--source", "a test", "--out",
-                             str(tmp_path / "cards.rst")]) == 1
+    assert tabulates(cards_folder(tmp_path, card_without(".temp")), tmp_path) == 1
     assert "expected one .temp line, found 0" in capsys.readouterr().err
 
 

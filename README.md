@@ -7,11 +7,16 @@ with shunt feedback converts the current, and an identical dummy TIA with
 150 fF returns to its own pin, pdr, which the integrator ties to the
 photodiode's cathode node, so ripple on that node reaches both inputs alike.
 A degenerated differential post-amplifier with shunt-peaked loads amplifies
-the difference. An offset loop senses the post-amplifier outputs and sinks
+the difference, and a 33 ohm damper across each of its coils holds the
+loads' resonance near 2.8 GHz under a Q of 1, so supply ripple there does not
+reach the outputs. An offset loop senses the post-amplifier outputs and sinks
 the average photocurrent at the TIA input. Its integrator is a folded-cascode
 OTA with an NMOS output stage, so the sink's gate drive is referenced to vss
-and does not follow vdd. A beta-multiplier reference with start-up biases
-every block. The four peaking coils (two 5 nH coils on the post-amplifier
+and does not follow vdd. Past the loop's range a diode-connected lvt NMOS
+across each feedback resistor clamps the TIA input, and an anti-windup holds
+the integrator near the top of the sink's range, so the front end
+recovers from a burst of light as from an ordinary step. A beta-multiplier
+reference with start-up biases every block. The four peaking coils (two 5 nH coils on the post-amplifier
 loads and two 1 nH coils on the TIA loads) sit outside the drawn core as
 SPICE subcircuits written by our coil generator from the planar-spiral
 physical model. The supply is 1.62 to 1.98 V over 0 to 100 C.
@@ -35,62 +40,78 @@ physical model. The supply is 1.62 to 1.98 V over 0 to 100 C.
 
 ## Results
 
-The core (TIA, dummy TIA, cascode replica and post-amplifier) is drawn, and
-every row of the front end is judged with tia_core simulated from its
-capacitance-only extraction, and the offset loop, the bias block and the
-coils from their SPICE netlists with wire-load estimates. The figures come
-from `signoff run signoff/tia.toml` on commit 49ad329, which ended in SIGNOFF
-PASS with the five planted faults caught (run A of the
-[datasheet](doc/datasheet.rst)), except the core's own bandwidth, which comes
-from `signoff run signoff/core.toml` on commit 3bb9224, whose circuits are
-the same (SIGNOFF PASS, run B). The corners are tt (1.8 V, 27 C), ss_hot
-(1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with the
-resistor and capacitor corners following the transistors, and the rows hold
-at 0 and 500 uA of average photocurrent. Each figure is the worst over every
-corner and condition, and "Where" names where it fell. The model's rows
-compare the behavioural model, with its parameters from block runs on the
-extracted core, with the extracted transistors.
+The core (TIA, dummy TIA, cascode replica, post-amplifier and the input
+clamps) is drawn, and every row of the front end is judged with tia_core
+simulated from its capacitance-only extraction, and the offset loop, the bias
+block, the coils' dampers and the coils from their SPICE netlists with
+wire-load estimates. The figures come from `signoff run signoff/tia.toml` on
+commit 78779ab, which ended in SIGNOFF OPEN: every row met, and five of the
+six planted faults caught, the sixth listed in signoff/pending (see "Open
+items"; run A of the [datasheet](doc/datasheet.rst)). The core's own
+bandwidth comes from `signoff run signoff/core.toml` on the same commit
+(SIGNOFF PASS, run B). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with the resistor
+and capacitor corners following the transistors, and the rows hold at 0 and
+500 uA of average photocurrent. Each figure is the worst over every corner
+and condition, and "Where" names where it fell. The model's rows compare the
+behavioural model, with its parameters from block runs on the extracted
+core, with the extracted transistors.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
 | Transimpedance at 10 MHz | at least 60 dBohm | 63.9 dBohm | ff_cold, 0 uA |
-| Bandwidth (-3 dB) | at least 750 MHz | 1446 MHz | ss_hot, 500 uA |
-| In-band peaking | at most 2 dB | 0.87 dB | ff_cold, 0 uA |
-| Input noise, 1 MHz to 1 GHz, at 0 and 500 uA | at most 400 nA | 331.4 nA | ss_hot, 500 uA |
+| Bandwidth (-3 dB) | at least 750 MHz | 1325 MHz | ss_hot, 500 uA |
+| In-band peaking | at most 2 dB | 0.03 dB | ff_cold, 0 uA |
+| Input noise, 1 MHz to 1 GHz, at 0 and 500 uA | at most 400 nA | 333.7 nA | ss_hot, 500 uA |
 | THD, 200 uA pp at 100 MHz around 250 uA | at most -30 dBc | -46.8 dBc | ss_cold |
-| Output offset, worst of 30 mismatch samples | at most 10 mV | 4.7 mV | tt, 500 uA |
+| Output offset, worst of 30 mismatch samples | at most 10 mV | 4.2 mV | tt, 0 uA |
 | Offset loop phase margin | at least 60 deg | 81.5 deg | ss_cold, 500 uA |
 | Power at tt, no light | at most 19 mW | 11.6 mW | tt |
-| PAM4 eye, 256 symbols (function_tt) | at least 0.5 | 0.959 | tt |
-| PAM4 eye, 64 symbols (function) | at least 0.5 | 0.947 | ff_cold |
-| TIA and dummy TIA phase margin | at least 45 deg | 77.5 deg | ss_cold |
-| OTA phase margin, in place | at least 60 deg | 80.1 deg | ss_cold, 500 uA |
-| Start-up (ramp, and release from zero bias current) | at most 50 us | 9.8 us | ss_cold |
+| PAM4 eye, 256 symbols (function_tt) | at least 0.5 | 0.968 | tt |
+| PAM4 eye, 64 symbols (function) | at least 0.5 | 0.961 | ss_hot |
+| TIA and dummy TIA phase margin | at least 45 deg | 79.6 deg | ss_cold |
+| OTA phase margin, in place | at least 60 deg | 80.0 deg | ss_cold, 500 uA |
+| Start-up (ramp, and release from zero bias current) | at most 50 us | 11.3 us | ss_cold |
 | Coil Q at 1 GHz, each coil | at least 8 | 8.52 | tt, coil_tia (generated subcircuit, no layout) |
-| Supply rejection, 10 kHz to 2 GHz (own row) | at most -30 dB | -31.0 dB | ff_cold, 500 uA |
-| Supply rejection, 30 mismatch samples (own row) | at most -25 dB | -33.4 dB | tt, 0 uA |
-| Cathode path, 10 kHz to 2 GHz (own row) | at most -30 dB | -30.8 dB | ss_cold, 0 uA |
+| Supply rejection, 10 kHz to 5 GHz (own row) | at most -30 dB | -34.1 dB | ss_hot, 0 uA |
+| Supply rejection, 30 mismatch samples (own row) | at most -25 dB | -34.5 dB | tt, 500 uA |
+| Cathode path, 10 kHz to 5 GHz (own row) | at most -30 dB | -35.4 dB | ss_cold, 0 uA |
+| pd's peak in a 2 mA burst held 10 us (own row) | at most 1.5 V | 1.21 V | ss_hot |
+| Recovery after that burst, to within 10 mV (own row) | at most 8 us | 7.02 us | ss_hot |
 | Rise past the 1 dB edge (own row) | at most 1 dB | 0 dB | every corner |
 | Smallest VDS - VDSAT (own row) | at least 50 mV | 119 mV | ss_hot |
-| Core bandwidth, core alone (own row, run B) | at least 750 MHz | 1697 MHz | ss_hot |
-| Bandwidth, stretch | at least 1000 MHz | 1446 MHz | ss_hot, 500 uA |
-| Model bandwidth error against the transistors | at most 10 % | 2.2 % | tt |
-| Model transimpedance error (own row) | at most 0.5 dB | 0.07 dB | ff_cold |
-| Model peaking error (own row) | at most 0.5 dB | 0.26 dB | ff_cold |
-| Model step settling error, 0 to 500 uA (own row) | at most 20 % | 1.5 % | ss_hot |
-| Model THD error, 200 uA pp at 600 MHz (own row) | at most 3 dB | 0.89 dB | tt |
-| Model THD error, 1 mA pp at 100 MHz (own row) | at most 3 dB | 1.00 dB | ss_hot |
-| Model noise error at 250 uA (own row) | at most 5 % | 2.8 % | ss_hot |
-| Level-mismatch ratio of the model's PAM4 eye, stretch | at least 0.95 | 0.972 | ss_cold |
+| Core bandwidth, core alone (own row, run B) | at least 750 MHz | 1509 MHz | ss_hot |
+| Bandwidth, stretch | at least 1000 MHz | 1325 MHz | ss_hot, 500 uA |
+| Model bandwidth error against the transistors | at most 10 % | 0.22 % | ss_cold |
+| Model transimpedance error (own row) | at most 0.5 dB | 0.02 dB | ff_cold |
+| Model peaking error (own row) | at most 0.5 dB | 0.01 dB | ff_cold |
+| Model step settling error, 0 to 500 uA (own row) | at most 20 % | 1.5 % | tt |
+| Model THD error, 200 uA pp at 600 MHz (own row) | at most 3 dB | 0.90 dB | tt |
+| Model THD error, 1 mA pp at 100 MHz (own row) | at most 3 dB | 0.35 dB | ss_hot |
+| Model noise error at 250 uA (own row) | at most 5 % | 0.29 % | ss_hot |
+| Model recovery error after a 2 mA burst (own row) | at most 20 % | 2.8 % | ss_cold |
+| Level-mismatch ratio of the model's PAM4 eye, stretch | at least 0.95 | 0.970 | ss_cold |
 
 Supply rejection is the differential output per volt of vdd, with the
 photodiode's cathode and pdr on their own quiet node; the cathode path is
 the differential output per volt of the cathode node and pdr driven
 together, with the photodiode modelled by a MIM that follows the kit's
-capacitor corner as the dummy's does. A photodiode of fixed capacitance
-15 % above or below the dummy's MIM moves a PAM4 level by 1 % with 2.9 mV of
-ripple on the cathode node (ff_cold, 500 uA); the datasheet gives this as
-the cathode node's allowed ripple.
+capacitor corner as the dummy's does. Both sweep from 10 kHz to 5 GHz, past
+the post-amplifier loads' resonance near 2.8 GHz, which the dampers hold
+down: the outputs' common mode is at most -0.50 dB per volt of vdd, at
+10 kHz (run A's psrr runs). A photodiode of fixed capacitance 15 % above or
+below the dummy's MIM moves a PAM4 level by 1 % with 3.6 mV of ripple on the
+cathode node (ff_cold, 500 uA, 10 kHz to 5 GHz; run F of the datasheet); the
+datasheet gives this as the cathode node's allowed ripple.
+
+The overload rows send a 2 mA burst, four times the largest average, into a
+photodiode modelled with its junction. pd peaks at 1.07 to 1.21 V and the
+output returns within 10 mV of its offset 3.60 to 7.02 us after the light
+ends. `make overload` on the same commit repeats it at 1, 2, 3 and 5 mA:
+the offset loop runs out where its sink carries 624 uA (ss_cold) to 991 uA
+(ff_cold), the clamps take the rest, pd stays under 1.5 V up to 3 mA and
+reaches 1.89 V at 5 mA (ss_hot), and the recovery does not depend on the
+burst.
 
 THD, which the specification asks for on the schematic, reads -47.0 dBc at
 worst there (ss_cold), against the -46.8 dBc extracted in the table above.
@@ -98,16 +119,16 @@ tia_core's netlist is the drawn core's LVS source and holds no wire-load
 estimates, so `make schematic-rows` builds a copy with the first cut's eight
 estimates (spice/tia_core_wires.inc) put back inside the subcircuit and runs
 `signoff sim benches/records/schematic_rows.toml ac noise thd --schematic
---corner tt,ss_hot,ss_cold,ff_cold -j 1` on it. On commit 3db6ce2 every row
+--corner tt,ss_hot,ss_cold,ff_cold -j 1` on it. On commit 78779ab every row
 that it ran was met, the worst figures being 63.9 dBohm (ff_cold, 0 uA),
-1503 MHz (ss_hot, 500 uA), 1.35 dB of peaking (ff_cold, 0 uA), 329.4 nA
+1407 MHz (ss_hot, 500 uA), 0.05 dB of peaking (ff_cold, 0 uA), 330.8 nA
 (ss_hot, 500 uA) and -47.0 dBc (ss_cold), recorded in
 doc/records/schematic_rows.rst.
 
 signoff's own table (build/signoff/tia/spec/table.md) labels every row of
 signoff/tia.toml "met on the schematic", and its values.csv gives
 "schematic" as the netlist, although the same run notes that only coil_tia,
-coil, dcoc and bias were simulated without a layout, and the run folders'
+coil, coil_damper, dcoc and bias were simulated without a layout, and the run folders'
 cells.spice holds the flat extraction of tia_core. The column above follows
 the netlist that was simulated.
 
@@ -144,8 +165,8 @@ The cell to instantiate is rx_frontend in spice/rx_frontend.spice.
 
 pdr carries no DC current. Tie it to the same node as the photodiode's
 cathode, next to the photodiode, so that the ripple of that node reaches pd
-and ref alike: with pdr on vss instead, the cathode path reads +7.2 to
-+8.6 dB instead of -30.8 dB at worst (the planted fault dummy_load_to_vss in
+and ref alike: with pdr on vss instead, the cathode path reads +6.2 to
++7.3 dB instead of -35.4 dB at worst (the planted fault dummy_load_to_vss in
 run A's faults check).
 
 ## Instance deck
@@ -207,6 +228,7 @@ mode moves by about 20 mV and the transimpedance by 0.08 dB.
 | bias | spice/bias.spice | vdd vss ibc ipa iota iped |
 | coil | spice/coil.spice (generated by pamtia/coil.py) | p1 p2 sub |
 | coil_tia | spice/coil_tia.spice (generated by pamtia/coil.py) | p1 p2 sub |
+| coil_damper | spice/coil_damper.spice | vdd vss lp ln |
 
 rx_open carries the loop-break points that the stability benches open with
 Tian's probe: the offset loop at (sink, pd), the TIA loops at (fb, pd) and
@@ -215,14 +237,26 @@ The bias block sources 20 uA into ibc (the cascode-gate replica in
 tia_core), 100 uA into ipa (mirrored ten times into each post-amplifier
 tail), 10 uA into iota (the OTA) and 30 uA into iped (the pedestal sink).
 
+coil_damper puts 33 ohm (six 200 ohm stripes of high-resistance poly)
+across each post-amplifier coil, from vdd to lp and to ln. At the loads'
+resonance near 2.8 GHz the coil is about 88 ohm, so the damper holds the
+resonance's Q under 1; it carries only the coil's own DC drop of about 3 mV.
+
+Each tia has a clamp across its Rf, a diode-connected lvt NMOS from fb (the
+input side) to out, off while out sits above the input. dcoc's anti-windup
+compares a 1/16 replica of the main sink, gated from int, with 45 uA; as the
+sink nears the top of its range the replica's drain falls and turns on a
+small pull-down on the integrator's non-inverting input, so the OTA holds int
+there with its inputs together instead of winding up to its rail.
+
 dcoc holds one driven sink at pd and a fixed, filtered 30 uA pedestal at
 ref, with a switched-off copy of each on the other input so that pd and ref
 carry the same drain capacitance. The sink's gate, seen from vdd, stays
 46.2 to 50.7 dB down from 10 kHz to 300 MHz at 30 and 530 uA of sink current
 at the four corners (block bench blk_dcoc_supply, `signoff sim
 signoff/tia.toml blk_dcoc_supply --corner tt,ss_hot,ss_cold,ff_cold --at
-isink=30u,530u` on commit 3bb9224). The blocks that are not drawn (dcoc, ota
-and bias) carry wire-load estimates with their reasons, every capacitor in
+isink=30u,530u` on commit 363854a). The blocks that are not drawn (dcoc, ota,
+bias and coil_damper) carry wire-load estimates with their reasons, every capacitor in
 MIM units of at most 30 by 30 um and every resistor at a width that the
 kit's generators draw (tests/test_drawable_sizes.py).
 
@@ -241,13 +275,18 @@ resistors mirrored left and right, and the post-amplifier pair again in
 common centroid between its degeneration stripes. in and ref are tapped
 alike and joined on mirrored, vss-shielded met4 lanes. The dummy's MIM
 (8.30 um, 143 fF, with about 7 fF of wiring from ref to pdr) returns to the
-pdr pin on the bottom edge. Run B gave DRC clean in the kit's KLayout deck
-and in Magic's full rules, LVS matched (30 devices, 15 ports), 534 fF of
-extracted wiring capacitance, an area of 5973 um², the planted fault
-unjoined_input_halves caught by LVS, and the core's own bandwidth (bench
-core_ac: the core with its four coils, 150 fF at the input, 100 fF on each
-output) of 2985 MHz at tt, 1697 MHz at ss_hot, 2031 MHz at ss_cold and
-3221 MHz at ff_cold.
+pdr pin on the bottom edge. Each TIA's input clamp is drawn above its Cf,
+mirrored between main and dummy. The post-amplifier's wiring keeps each
+output beside its own gate's runs, so that each pair of the outputs'
+couplings to the two taps is within 0.3 fF (0.17 and 0.05 fF apart; design
+note "Core: the outputs' coupling to the taps balanced, and the input clamps
+drawn"). Run B gave DRC clean in the kit's KLayout deck and in Magic's full
+rules, LVS matched (32 devices, 15 ports), 542 fF of extracted wiring
+capacitance, an area of 5973 um², the planted fault unjoined_input_halves
+caught by LVS, and the core's own bandwidth (bench core_ac: the core with
+its four coils and the dampers, 150 fF at the input, 100 fF on each output)
+of 1991 MHz at tt, 1509 MHz at ss_hot, 1708 MHz at ss_cold and 2395 MHz at
+ff_cold.
 
 ## Behavioural model
 
@@ -258,9 +297,13 @@ parameter comes from block runs at the corner in the command bench `model`
 (pamtia/model.py, decks in benches/model/). Its offset loop has the sink's
 current against its gate voltage with its ceiling and the OTA's rails, its
 TIA bends and clips with a distortion that rises as the loop gain falls, and
-its sinks' noise follows their current. Its own rows hold it to the
-transistors off its fitting point: the settling after a light step, THD at
-600 MHz and at 1 mA pp, and the noise at 250 uA. The cards of run A are in
+its sinks' noise follows their current. Its integrator is held hard at the
+OTA's rails as the offset loop's block run finds them at the corner, or at
+the anti-windup's top, and its input follows the clamp's law under overload;
+the post-amplifier coils carry their damper (r_damp). Each card runs at its
+corner's temperature and says so. Its own rows hold it to the transistors
+off its fitting point: the settling after a light step, THD at 600 MHz and
+at 1 mA pp, the noise at 250 uA and the recovery after a 2 mA burst. The cards of run A are in
 model/cards, one a corner, and benches/model_instance.sp is a deck that uses
 one (`cd benches && ngspice -b model_instance.sp` after `make build`).
 
@@ -309,7 +352,8 @@ which runs pytest, rebuilds the generated coils and PAM4 patterns, the
 compiled model and the core's GDS into build/, runs `signoff run
 signoff/core.toml` and `signoff run signoff/tia.toml` whole and prints the
 pending list. The sign-off includes the planted faults under tests/faults,
-each of which must make its row fail.
+each of which must make its row fail; one that no longer does stands in the
+pending list as a listed miss, and the run then ends in SIGNOFF OPEN.
 
 Single benches are run while designing with, for example, `signoff sim
 signoff/tia.toml ac --corner ss_hot`. Longer runs are make targets whose
@@ -328,26 +372,26 @@ them:
 ## Open items
 
 Every locked and own row is met at every corner in run A and run B, both
-stretch rows are met, and the six planted faults (five in run A, one in
-run B) are caught. The pending list, signoff/pending, holds two own rows
-missed at corner crossings that CI does not run (`make crossings` on commit
-3bb9224, "Corner runs outside CI"), each by less than 1 dB:
+stretch rows are met, and every own row is met at the corner crossings
+(`make crossings` on commit 78779ab, "Corner runs outside CI"). Six of the
+seven planted faults (five in run A, one in run B) are caught. The pending
+list, signoff/pending, holds the seventh, small_postamp_coils, as a listed
+miss: it puts the TIA's 1 nH coils on the post-amplifier loads, and with the
+33 ohm dampers across those loads the bandwidth moves only 3.0 to 4.8 % from
+the model's, under the model_bandwidth row's 10 %. The fault
+undamped_postamp_coils, the dampers left out, is caught by the same row
+(27.0 % at ff_cold).
 
-- supply rejection, -29.83 dB at ss_cold_rclow and 500 uA: at the low
-  capacitor corner the dummy's 150 fF is about 131 fF, against the
-  testbench's ideal 150 fF photodiode;
-- cathode path, -29.28 dB at ff_hot_rchigh and 500 uA: an imbalance between
-  pd and ref that grows with the main sink's current.
+It also holds the parts not built yet: the offset loop, the bias block and
+the dampers have no layout (they are simulated from their netlists with
+estimated wire loads), the core's redraw for its ground current, coil pins,
+feedback pins and input wiring is not done, and the differential front end
+with a center-tapped three-port coil, the specification's later version, is
+not built.
 
-It also holds the parts not built yet: the offset loop and the bias block
-have no layout (they are simulated from their netlists with estimated wire
-loads), the core's redraw for its ground current, coil pins, feedback pins
-and input wiring is not done, and the differential front end with a
-center-tapped three-port coil, the specification's later version, is not
-built.
-
-Outside the specification's range, the offset loop's range ends between
-800 and 900 uA of average photocurrent at ss_hot (`make overload` on commit
-3bb9224, "Corner runs outside CI").
+Outside the specification's range, the offset loop runs out between 624 uA
+(ss_cold) and 991 uA (ff_cold) of photocurrent; past that the input clamps
+hold pd, under 1.5 V up to 3 mA and at 1.89 V at worst for 5 mA (`make
+overload` on commit 78779ab).
 
 The front end has no logic, so there is no logic bench and no OpenROAD flow.
