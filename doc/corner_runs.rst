@@ -22,7 +22,7 @@ Target        Runs                                             Wall time, 2 at a
 ============  ===============================================  ======================
 crossings     rows of the front end and block benches at the   5 min 18 s
               four crossings
-mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  MM_TIME
+mismatch      offset at 0 and 500 uA, 300 samples, tt, ss_hot  34 min
               and ff_cold, and five runs at tt for the
               leading terms
 overload      bursts of 1, 2, 3 and 5 mA held 10 us, at the    3 min 58 s
@@ -30,9 +30,11 @@ overload      bursts of 1, 2, 3 and 5 mA held 10 us, at the    3 min 58 s
 records       all three in turn
 ============  ===============================================  ======================
 
-The wall times are the sums of the commands' times in the records of commit
-78779ab, with the default ``RECORD_JOBS``, each record run beside others on
-the same 8 cores, so they are longer than a record run alone. Each generated file names the
+The wall times are the sums of the commands' times in the records of commits
+78779ab (crossings and overload) and 363854a (mismatch), with the default
+``RECORD_JOBS``, each record run beside others on
+the same 8 cores (the mismatch record beside the others for part of its run),
+so they are longer than a record run alone. Each generated file names the
 commit and the commands that made it, with their exit status and wall time. A run that fails or prints something
 unexpected shows there, and a missing log stops the table script with an
 error. ``RECORD_JOBS`` sets the simulations that each ``signoff sim`` call
@@ -139,21 +141,25 @@ the copy, and its share is that term's variance over the reference's.
 
 .. include:: records/mismatch.rst
 
-The figures here are from ``make mismatch`` on commit 3bb9224. The worst of
-300 samples is 4.79 mV (ss_hot, 500 uA) against the specification's 10 mV,
-and sigma is 1.33 to 1.41 mV at the three corners. The mean of about
-+0.2 mV is the offset that the front end has without mismatch (the overload
-bench reads +0.13 mV at ss_hot and +0.11 mV at ff_cold before its step).
-Photocurrent moves the mean by less than 0.03 mV and leaves sigma unchanged.
+The figures here are from ``make mismatch`` on commit 363854a, whose circuits
+are those of commit 78779ab, with the anti-windup in dcoc. The worst of 300
+samples is 4.57 mV (ss_hot, 500 uA) against the specification's 10 mV, and
+sigma is 1.27 to 1.36 mV at the three corners. The mean of +0.12 to
++0.16 mV is the offset that the front end has without mismatch (outp sits
+0.1 to 0.2 mV above outn in the datasheet's levels). Photocurrent moves the
+mean by less than 0.03 mV and leaves sigma unchanged. On commit 3bb9224,
+before the anti-windup, the worst was 4.79 mV and sigma 1.33 to 1.41 mV.
 
 With the loop closed, the output offset is the OTA's own input offset, since
 the sink cancels everything ahead of the OTA. The leading terms agree. The
-mirror at the bottom of the fold carries 43 % of the variance at tt, the
-input pair 32 % and the fold sources 24 %, while the input devices of the
+mirror at the bottom of the fold carries 48 % of the variance at tt, the
+input pair 36 % and the fold sources 22 %, while the input devices of the
 TIA and the dummy TIA add less than 0.001 mV. The three OTA terms add up to
-99 %, so the devices that no copy isolates (the OTA's output stage, tail,
-cascodes and bias diodes, and the bias block) carry about 1 %. The offset is
-therefore set by the OTA's matching, and a larger mirror and larger fold
+106 %: each share is an estimate from its own 300-sample difference, so the
+sum is not exact, and the devices that no copy isolates (the OTA's output
+stage, tail, cascodes and bias diodes, the anti-windup's replica and mirror,
+and the bias block) carry too little to show at that precision. The offset
+is therefore set by the OTA's matching, and a larger mirror and larger fold
 sources are the first ways to lower it.
 
 Overload

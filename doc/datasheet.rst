@@ -1000,7 +1000,7 @@ What was not checked
   only: no large ripple in transient, and no ripple on vss.
 - Mismatch was run with 30 samples at tt in CI, for the offset and the
   supply rejection, and with 300 samples at tt, ss_hot and ff_cold outside
-  it for the offset (worst 4.79 mV, "Corner runs outside CI"). ss_cold has
+  it for the offset (worst 4.57 mV, "Corner runs outside CI"). ss_cold has
   no mismatch run.
 - The supply extremes are reached only as the locked corners pair them with
   process (ss at 1.62 V, ff at 1.98 V) and at the crossings (ff at 1.62 V).

@@ -21,7 +21,7 @@ supply end and rises by the resonance's Q at the outputs, alike on both.
 Whatever the two sides do differently then turns that common mode into a
 difference: on the extracted core of 09f00e6 the outputs coupled unequally to
 the two taps (design note "Core: the outputs' coupling to the taps balanced,
-and the input clamps drawn"), which is why the extraction read 6.5 dB worse
+and the input clamps drawn"), which is why the extraction read 6.3 dB worse
 than the schematic at ff_cold.
 
 Attempts
