@@ -26,33 +26,12 @@ Con outn 0 100f
 .save v(outp) v(outn) v(pd) v(light) i(Vsink)
 
 * 25 us of dark after the burst. ngspice picks its own step under a 2 ns
-* ceiling; the loop settles in microseconds against edges of 200 ps
+* ceiling; the loop settles in microseconds against edges of 200 ps.
+* pamtia.measure overload reads pd's peak while lit, the recovery to within
+* 10 mV of the offset before the burst, and the sink's current just before
+* the light ends (its limit once the burst passes it).
 .control
 tran 2n 36u
-let offset = v(outp) - v(outn)
-let last = length(time) - 1
-meas tran t_on when v(light)=0.5 rise=1
-meas tran t_off when v(light)=0.5 fall=1
-
-* offset in the dark, 100 ns before the burst
-meas tran offset_before find offset at=0.9u
-let error = abs(offset - offset_before)
-
-* input's peak while lit
-let pd_peak_v = vecmax((time ge t_on)*(time le t_off + 1n)*v(pd))
-
-* from the light's end to the output within 10 mV for good; a run that ends
-* outside gives the whole dark time, which fails the row
-let outside = (error gt 0.01) and (time gt t_off)
-let recover_us = (vecmax(outside*time) - t_off)*1e6
-if error[last] gt 0.01
-  let recover_us = (time[last] - t_off)*1e6
-end
-print pd_peak_v recover_us
-
-* the sink's current at the end of the light, its limit once the burst passes it
-meas tran sink_end find i(Vsink) at=10.99u
-let sink_ua = -1e6*sink_end
-print sink_ua
+write overload.raw v(outp) v(outn) v(pd) v(light) i(Vsink)
 .endc
 .end

@@ -171,10 +171,16 @@ judges the 2 mA burst. The photodiode is its current with its junction
 beside it, a diode from pd to the cathode node with 5 ohm in series, so that
 pd cannot rise far above the cathode whatever the circuit does; the bench's
 ideal source alone would drive pd as high as the current asks. The burst
-rises from the dark, is held 10 us, and ends in the dark. The bench prints
-pd's peak while lit, the main sink's current at the light's end (read
-through an ammeter in series with it), and the time from the light's end to
-the output within 10 mV of its offset before the burst.
+rises from the dark, is held 10 us, and ends in the dark. From the bench's
+run, ``python3 -m pamtia.measure overload`` gives pd's peak while lit, the
+main sink's current 10 ns before the light ends (read through an ammeter in
+series with it), and the time from the light's end to the output within
+10 mV of its offset before the burst; the model bench measures its two
+overload runs with the same function. The record below was made on 78779ab,
+when the bench measured these in its own control lines; for the row's 2 mA
+burst the function gives the same figures at every corner (``signoff sim
+signoff/tia.toml overload --corner tt,ss_hot,ss_cold,ff_cold`` on the commit
+that made the change).
 
 .. include:: records/overload.rst
 

@@ -387,7 +387,7 @@ def fit_distortion(frequency, hd2_db, static_hd2_db, k2_tia, k2_post, weight=Non
 
 def sink_current(gate, vth, beta, r_s, n, i_top, m_top, temperature=300.15, drain=1.0):
     phi = 1.380649e-23 * temperature / 1.602176634e-19
-    overdrive = 2 * n * phi * np.logaddexp(0.0, (np.asarray(gate, float) - vth) / (2 * n * phi))
+    overdrive = softplus(np.asarray(gate, float) - vth, 2 * n * phi)
     root = np.sqrt(1 + 2 * beta * r_s * overdrive)
     square_law = beta / 2 * ((root - 1) / (beta * r_s)) ** 2
     return clip(square_law, i_top * np.asarray(drain, float), 1.0, m_top)

@@ -310,6 +310,48 @@ def step_settling(time, signal, step_at, band, margin):
             "offset_end_mv": float(error[-1]) * 1e3, "settled": int(settled)}
 
 
+# Overload: a burst of light from the dark, then dark again
+
+def crossing(time, signal, level, rising):
+    """Time of the first crossing of level, rising or falling, interpolated."""
+    above = np.asarray(signal, float) > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    k = edges[0]
+    return float(np.interp(level, [signal[k], signal[k + 1]] if rising
+                           else [signal[k + 1], signal[k]],
+                           [time[k], time[k + 1]] if rising else [time[k + 1], time[k]]))
+
+
+def overload_figures(time, offset, pd, light, band=10e-3, before=100e-9):
+    """pd's peak while lit, and the recovery after the light.
+
+    The light marker is 1 while lit. The recovery runs from the light's end
+    until the output's offset stays within band of its level before the
+    burst (taken before the light comes on): 0 if it never leaves the band,
+    and the whole record after the light if it ends outside.
+    """
+    time, offset, pd, light = (np.asarray(x, float) for x in (time, offset, pd, light))
+    if len({len(time), len(offset), len(pd), len(light)}) != 1 or np.any(np.diff(time) <= 0) \
+            or not np.all(np.isfinite(offset)) or not np.all(np.isfinite(pd)):
+        raise MeasureError("overload: time must rise, and the signals must be finite and as long")
+    t_on = crossing(time, light, 0.5, rising=True)
+    t_off = crossing(time, light, 0.5, rising=False)
+    if t_on - before < time[0]:
+        raise MeasureError("overload: the record starts too close to the burst")
+    error = np.abs(offset - np.interp(t_on - before, time, offset))
+    lit = (time >= t_on) & (time <= t_off + 1e-9)
+    outside = (error > band) & (time > t_off)
+    if error[-1] > band:
+        recover = time[-1] - t_off
+    elif np.any(outside):
+        recover = float(np.max(time[outside])) - t_off
+    else:
+        recover = 0.0
+    return {"pd_peak_v": float(np.max(pd[lit])), "recover_us": recover * 1e6, "t_off": t_off}
+
+
 # One harmonic's amplitude
 
 def fundamental_amplitude(time, signal, f0, periods=4, samples_per_period=512):
@@ -419,6 +461,20 @@ run_hd2 = _harmonic_of_each_file(2)
 run_hd3 = _harmonic_of_each_file(3)
 
 
+def run_overload(folder, args):
+    """The overload bench's figures, and the sink's current 10 ns before the
+    light ends, while pd still holds its lit level (its drain falls with the
+    light, and the sink's current with it)."""
+    plot = _read(folder, "overload.raw")
+    time = np.real(plot["time"])
+    figures = overload_figures(time, np.real(_differential(plot)), np.real(plot["v(pd)"]),
+                               np.real(plot["v(light)"]))
+    # the ammeter's current flows from the sink's pin into pd, against the sink
+    sink = -np.interp(figures["t_off"] - 10e-9, time, np.real(plot["i(vsink)"]))
+    return [("pd_peak_v", figures["pd_peak_v"]), ("recover_us", figures["recover_us"]),
+            ("sink_ua", sink * 1e6)]
+
+
 def run_coil(folder, args):
     plot = _read(folder, "coil.raw")
     return [("q_1ghz", coil_q(plot["frequency"], -plot[f"i({source})"]))
@@ -426,7 +482,7 @@ def run_coil(folder, args):
 
 
 KINDS = {"ac": run_ac, "thd": run_thd, "hd2": run_hd2, "hd3": run_hd3, "eye": run_eye,
-         "loop": run_loop, "coil": run_coil}
+         "loop": run_loop, "coil": run_coil, "overload": run_overload}
 
 
 def main(argv=None):

@@ -559,11 +559,12 @@ def compared_runs(folder, prefix):
     figures["noise_light_na"] = fit.integrated_noise(np.real(noise["frequency"]),
                                                      np.real(noise["inoise_spectrum"])) * 1e9
 
-    # the overload bench's burst, measured by its own lines
-    run_deck(folder, f"{prefix}_overload.sp", {}, [f"{prefix}_overload.txt"])
-    overload = read_prints(folder / f"{prefix}_overload.txt")
-    figures.update(zip(("pd_peak_v", "recover_us"),
-                       need(overload, ["pd_peak_v", "recover_us"], f"{prefix}_overload.txt")))
+    # the overload bench's burst, measured as the bench's own run is
+    run_deck(folder, f"{prefix}_overload.sp", {}, [f"{prefix}_overload.raw"])
+    burst = load(folder, f"{prefix}_overload.raw")
+    overload = measure.overload_figures(*differential(burst), np.real(burst["v(pd)"]),
+                                        np.real(burst["v(light)"]))
+    figures.update(pd_peak_v=overload["pd_peak_v"], recover_us=overload["recover_us"])
     return figures
 
 

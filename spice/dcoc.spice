@@ -25,15 +25,18 @@ Xota vdd vss inp_i inn_i ota iota ota
 
 * Anti-windup: a 1/16 replica of the main sink, its gate on int, draws its
 * share of the sink's current against 45 uA from a PMOS mirror, so ctl_aw
-* falls once the sink would pass about 800 uA (630 to 1240 uA over the
-* corners and crossings, as the bias current moves). Through XMaq a weak NMOS then draws on the
-* integrator's non-inverting input, and the OTA holds int there with its
-* inputs balanced: neither C_int nor the input filters wind up, and
-* integration resumes as soon as the light ends.
+* falls once the sink would pass about 16 x 45 uA = 720 uA. The bias
+* current moves that, and the replica and the sink see different drains:
+* the overload record ("Corner runs outside CI") finds the sink held at 624
+* to 991 uA over the four corners. Through XMaq a weak NMOS then draws on the integrator's
+* non-inverting input, and the OTA holds int there with its inputs
+* balanced: neither C_int nor the input filters wind up, and integration
+* resumes as soon as the light ends.
 XMar ctl_aw int src_ar vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=3.08 ps=3.08
 * 16 x 450 ohm, one stripe as the pedestal's
 XRar src_ar vss vss sky130_fd_pr__res_high_po_1p41 l=30.3
-* limit current, 4.5 times the OTA's 10 uA through a PMOS mirror
+* limit current, 4.5 times the OTA's 10 uA: XMan copies the OTA's bias
+* diode (w=5 l=2), XMap to XMal is 16 to 72 um
 XMan pvaw iota vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XMap pvaw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
 XMal ctl_aw pvaw vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=18 ad=20.88 as=20.88 pd=82.44 ps=82.44

@@ -23,7 +23,11 @@ XRa2 tap l vss sky130_fd_pr__res_high_po_5p73 l=10.17
 XRf out fb vss sky130_fd_pr__res_high_po_2p85 l=11.9
 XCf out fb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* input clamp, off while out sits within a threshold of the input
+* input clamp: conducts once the input rises a threshold above out, which
+* only overload does, so it holds pd about a threshold over the output's
+* floor. 10 um at minimum length carries 2 mA with pd under 1.5 V at every
+* corner (overload_input row, 1.21 V at ss_hot) and adds only a few fF
+* across Rf beside Cf's; the same device sits on the dummy TIA.
 XMcl fb fb out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 
 .ends tia

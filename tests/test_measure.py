@@ -676,3 +676,45 @@ def test_cli_wrong_vector(tmp_path):
 def test_cli_needs_a_folder():
     result = cli("ac")
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# Overload
+
+def burst_record(recover_at, end=30e-6, offset_before=0.002):
+    """A burst lit from 1 us to 11 us: the output leaves its offset while lit and
+    returns within 10 mV at recover_at (never, if None)."""
+    time = np.linspace(0, end, 30001)
+    light = np.interp(time, [0, 1e-6, 1.0002e-6, 11e-6, 11.0002e-6, end], [0, 0, 1, 1, 0, 0])
+    pd = 0.7 + 0.5 * light
+    offset = np.full_like(time, offset_before)
+    offset[(time > 1.1e-6) & (time < 11e-6)] = -0.5
+    if recover_at is None:
+        offset[time >= 11e-6] = -0.05
+    else:
+        offset[(time >= 11e-6) & (time < recover_at)] = -0.05
+    return time, offset, pd, light
+
+
+def test_overload_recovery_and_peak():
+    figures = measure.overload_figures(*burst_record(15e-6))
+    assert figures["pd_peak_v"] == pytest.approx(1.2)
+    # the light's end and the last sample outside the band, each within a
+    # sample of 1 ns
+    assert figures["t_off"] == pytest.approx(11.0001e-6, abs=1e-9)
+    assert figures["recover_us"] == pytest.approx(15 - 11.0001, abs=2e-3)
+
+
+def test_overload_that_never_leaves_the_band_after_the_light_reads_zero():
+    time, offset, pd, light = burst_record(11e-6)
+    assert measure.overload_figures(time, offset, pd, light)["recover_us"] == 0
+
+
+def test_overload_that_ends_outside_the_band_reads_the_whole_dark():
+    figures = measure.overload_figures(*burst_record(None))
+    assert figures["recover_us"] == pytest.approx(30 - 11.0001, abs=1e-3)
+
+
+def test_overload_needs_a_burst_in_the_record():
+    time, offset, pd, light = burst_record(15e-6)
+    with pytest.raises(MeasureError):
+        measure.overload_figures(time, offset, pd, np.zeros_like(light))

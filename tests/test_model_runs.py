@@ -138,8 +138,8 @@ def test_integrator_holds_at_its_top_under_overload(tmp_path, anti_windup):
                    f"+ v_rail_hi={rail}\n+ anti_windup={anti_windup}")
     (folder / "model.inc").write_text(card)
     deck = (model.DECKS / "model_overload.sp").read_text()
-    deck = slipped(deck, "write model_overload.raw v(outp) v(outn) v(pd)",
-                   "write model_overload.raw v(outp) v(outn) v(pd) v(nfront#gate)")
+    deck = slipped(deck, "write model_overload.raw v(outp) v(outn) v(pd) v(light)",
+                   "write model_overload.raw v(outp) v(outn) v(pd) v(light) v(nfront#gate)")
     deck = slipped(deck, ".save v(outp) v(outn) v(pd) v(light)",
                    ".save v(outp) v(outn) v(pd) v(light) v(nfront#gate)")
     (folder / "model_overload.sp").write_text(deck)
@@ -147,9 +147,10 @@ def test_integrator_holds_at_its_top_under_overload(tmp_path, anti_windup):
                             text=True)
     if result.returncode != 0:
         pytest.fail(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    figures = model.read_prints(folder / "model_overload.txt")
     plot = model.load(folder, "model_overload.raw")
     time = np.real(plot["time"])
+    figures = measure.overload_figures(time, np.real(plot["v(outp)"] - plot["v(outn)"]),
+                                       np.real(plot["v(pd)"]), np.real(plot["v(light)"]))
     gate = np.real(plot["v(nfront#gate)"])
 
     # 2 mA against a sink that tops out near 1.3 mA at tt: the gate sits at
@@ -170,3 +171,30 @@ def test_integrator_holds_at_its_top_under_overload(tmp_path, anti_windup):
     # the clamp holds the input near the transistors' 1.13 V, and the loop recovers
     assert 1.0 < figures["pd_peak_v"] < 1.25
     assert figures["recover_us"] < 10
+
+
+# The post-amplifier coils' damper
+
+def test_model_damper_takes_the_coils_peaking_out(tmp_path):
+    """Without its damper the model's bandwidth rises, as the undamped front
+    end's did (2041 against 1771 MHz at tt); with it on both sides the outputs
+    stay antisymmetric."""
+    bandwidth = {}
+    for name, r_damp in (("damped", None), ("undamped", "1e12")):
+        folder = compile_model((ROOT / "model" / "rx_frontend.va").read_text(), tmp_path / name)
+        if r_damp:
+            card = (folder / "model.inc").read_text()
+            value = re.search(r"\+ r_damp=(\S+)", card).group(1)
+            (folder / "model.inc").write_text(slipped(card, f"+ r_damp={value}",
+                                                      f"+ r_damp={r_damp}"))
+        shutil.copy(model.DECKS / "model_ac.sp", folder / "model_ac.sp")
+        result = subprocess.run(["ngspice", "-b", "model_ac.sp"], cwd=folder, capture_output=True,
+                                text=True)
+        if result.returncode != 0:
+            pytest.fail(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+        plot = model.load(folder, "model_ac.raw")
+        difference = plot["v(outp)"] - plot["v(outn)"]
+        bandwidth[name] = measure.ac_figures(np.real(plot["frequency"]), difference)["bw_mhz"]
+        # a damper on one side alone would leave 30 % of common mode at the outputs
+        assert np.max(np.abs(plot["v(outp)"] + plot["v(outn)"]) / np.abs(difference)) < 1e-3
+    assert bandwidth["undamped"] > 1.3 * bandwidth["damped"], bandwidth

@@ -22,22 +22,9 @@ Con outn 0 100f
 
 .save v(outp) v(outn) v(pd) v(light)
 
-* the overload bench's run and measures
+* the overload bench's run; pamtia.measure reads it as it reads the bench's
 .control
 tran 2n 36u
-let offset = v(outp) - v(outn)
-let last = length(time) - 1
-meas tran t_on when v(light)=0.5 rise=1
-meas tran t_off when v(light)=0.5 fall=1
-meas tran offset_before find offset at=0.9u
-let error = abs(offset - offset_before)
-let pd_peak_v = vecmax((time ge t_on)*(time le t_off + 1n)*v(pd))
-let outside = (error gt 0.01) and (time gt t_off)
-let recover_us = (vecmax(outside*time) - t_off)*1e6
-if error[last] gt 0.01
-  let recover_us = (time[last] - t_off)*1e6
-end
-print pd_peak_v recover_us > front_overload.txt
-write front_overload.raw v(outp) v(outn) v(pd)
+write front_overload.raw v(outp) v(outn) v(pd) v(light)
 .endc
 .end

@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from pamtia import pd_range  # noqa: E402  (its SPICE number reader)
+
 FIGURES = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*)( mismatch)?: (\S+=.*)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 EXIT = re.compile(r"^exit status (\d+) after (\d+) s$")
@@ -272,18 +275,14 @@ OVERLOAD = [
 ]
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
 def burst(condition):
     """The burst of a condition such as iburst=2m or iburst=0.002, in mA."""
     name, _, value = condition.partition("=")
     if name != "iburst":
         raise RecordError(f"overload: unexpected condition {condition!r}")
-    scale = SCALE.get(value[-1:], 1.0)
     try:
-        return float(value[:-1] if value[-1:] in SCALE else value) * scale * 1e3
-    except ValueError:
+        return pd_range.spice_number(value) * 1e3
+    except pd_range.RecordError:
         raise RecordError(f"overload: unreadable burst {value!r}") from None
 
 
