@@ -142,8 +142,8 @@ Results
 
 Each figure is the worst over every corner and condition of its row, and
 "Where" names the corner. The rows hold at 0 and 500 uA of average
-photocurrent unless their condition fixes it. The source says what was
-simulated:
+photocurrent, unless the row names its own condition. The source says what
+was simulated:
 
 - extracted: tia_core from its capacitance-only extraction, and the offset
   loop, the bias block and the coils from their SPICE netlists (they have no
@@ -170,7 +170,8 @@ PAM4 eye ratio, 256 symbols (function_tt)                  at least 0.5       0.
 PAM4 eye ratio, 64 symbols (function)                      at least 0.5       0.961       ss_hot           extracted  A
 TIA and dummy TIA phase margin (tia_phase_margin)          at least 45 deg    79.6 deg    ss_cold          extracted  A
 OTA phase margin, in place (ota_phase_margin)              at least 60 deg    80.0 deg    ss_cold, 500 uA  extracted  A
-Start-up (startup)                                         at most 50 us      11.3 us     ss_cold          extracted  A
+Start-up at 250 uA (ramp, and release from zero bias      at most 50 us      11.3 us     ss_cold          extracted  A
+current) (startup)
 Coil Q at 1 GHz, each coil (coil_q)                        at least 8         8.52        tt, coil_tia     schematic  A
 Model bandwidth error (model_bandwidth)                    at most 10 %       0.22 %      ss_cold          model      A
 Bandwidth, stretch (bandwidth_1ghz)                        at least 1000 MHz  1325 MHz    ss_hot, 500 uA   extracted  A
@@ -194,6 +195,9 @@ Model recovery error after a 2 mA burst, own row           at most 20 %       2.
 (model_recover)
 Core bandwidth, core alone (core_bandwidth)                at least 750 MHz   1509 MHz    ss_hot           extracted  B
 =========================================================  =================  ==========  ===============  =========  ===
+
+In the dark, start-up takes longer, because only the pedestal's error drives
+the integrator up from vss. The start-up row does not cover that case.
 
 Runs
 ~~~~
@@ -372,7 +376,10 @@ held it, above the 1.8 V devices' rating. A diode-connected lvt NMOS (10 um
 in two fingers, length 0.15) across each Rf, from its input side to out,
 stops that: in normal operation out sits above the input and the clamp is
 off, and under overload pd rises only by the clamp's drop above the TIA's
-output floor. The dummy TIA has the same clamp, drawn alike. While the loop
+output floor. The clamp needs the TIA biased. Light present while the supply
+comes up lifts pd to about a junction drop above the cathode node, over the
+rating, until the bias starts. The dummy TIA has the same clamp, drawn alike.
+While the loop
 is out of range the OTA would drive its output, int, to its rail; an
 anti-windup in dcoc compares a 1/16 replica of the sink's current with
 45 uA and, as the sink nears the top of its range, draws on the

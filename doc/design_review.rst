@@ -743,3 +743,9 @@ model-records`` and run H from ``make datasheet-runs``, both on commit
        coupling to the taps balanced, and the input clamps drawn"); the
        cathode row met by the balance with the dampers (run A). The
        datasheet's area table gives the dampers' resistor area.
+   * - \-
+     - The documents gave start-up at any light (it is slower in the dark)
+       and the clamp at any time (it needs the bias).
+     - minor
+     - Start-up row at 250 uA; both limits stated.
+     - The results tables; the clamp text of both documents.

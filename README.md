@@ -52,8 +52,8 @@ bandwidth comes from `signoff run signoff/core.toml` on the same commit
 (SIGNOFF PASS, run B). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with the resistor
 and capacitor corners following the transistors, and the rows hold at 0 and
-500 uA of average photocurrent. Each figure is the worst over every corner
-and condition, and "Where" names where it fell. The model's rows compare the
+500 uA of average photocurrent, unless the row names its own condition. Each
+figure is the worst over every corner and condition, and "Where" names where it fell. The model's rows compare the
 behavioural model, with its parameters from block runs on the extracted
 core, with the extracted transistors.
 
@@ -71,7 +71,7 @@ core, with the extracted transistors.
 | PAM4 eye, 64 symbols (function) | at least 0.5 | 0.961 | ss_hot |
 | TIA and dummy TIA phase margin | at least 45 deg | 79.6 deg | ss_cold |
 | OTA phase margin, in place | at least 60 deg | 80.0 deg | ss_cold, 500 uA |
-| Start-up (ramp, and release from zero bias current) | at most 50 us | 11.3 us | ss_cold |
+| Start-up at 250 uA (ramp, and release from zero bias current) | at most 50 us | 11.3 us | ss_cold |
 | Coil Q at 1 GHz, each coil | at least 8 | 8.52 | tt, coil_tia (generated subcircuit, no layout) |
 | Supply rejection, 10 kHz to 5 GHz (own row) | at most -30 dB | -34.1 dB | ss_hot, 0 uA |
 | Supply rejection, 30 mismatch samples (own row) | at most -25 dB | -34.5 dB | tt, 500 uA |
@@ -91,6 +91,9 @@ core, with the extracted transistors.
 | Model noise error at 250 uA (own row) | at most 5 % | 0.29 % | ss_hot |
 | Model recovery error after a 2 mA burst (own row) | at most 20 % | 2.8 % | ss_cold |
 | Level-mismatch ratio of the model's PAM4 eye, stretch | at least 0.95 | 0.970 | ss_cold |
+
+In the dark, start-up takes longer, because only the pedestal's error drives
+the integrator up from vss. The start-up row does not cover that case.
 
 Supply rejection is the differential output per volt of vdd, with the
 photodiode's cathode and pdr on their own quiet node; the cathode path is
@@ -243,7 +246,10 @@ resonance near 2.8 GHz the coil is about 88 ohm, so the damper holds the
 resonance's Q under 1; it carries only the coil's own DC drop of about 3 mV.
 
 Each tia has a clamp across its Rf, a diode-connected lvt NMOS from fb (the
-input side) to out, off while out sits above the input. dcoc's anti-windup
+input side) to out, off while out sits above the input. The clamp needs the
+TIA biased. Light present while the supply comes up lifts pd to about a
+junction drop above the cathode node, over the rating, until the bias starts.
+dcoc's anti-windup
 compares a 1/16 replica of the main sink, gated from int, with 45 uA; as the
 sink nears the top of its range the replica's drain falls and turns on a
 small pull-down on the integrator's non-inverting input, so the OTA holds int
