@@ -747,5 +747,5 @@ model-records`` and run H from ``make datasheet-runs``, both on commit
      - The documents gave start-up at any light (it is slower in the dark)
        and the clamp at any time (it needs the bias).
      - minor
-     - Start-up row at 250 uA; both limits stated.
+     - Start-up row at 250 uA; both conditions stated.
      - The results tables; the clamp text of both documents.

@@ -53,9 +53,9 @@ bandwidth comes from `signoff run signoff/core.toml` on the same commit
 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with the resistor
 and capacitor corners following the transistors, and the rows hold at 0 and
 500 uA of average photocurrent, unless the row names its own condition. Each
-figure is the worst over every corner and condition, and "Where" names where it fell. The model's rows compare the
-behavioural model, with its parameters from block runs on the extracted
-core, with the extracted transistors.
+figure is the worst over every corner and condition, and "Where" names where
+it fell. The model's rows compare the behavioural model, with its parameters
+from block runs on the extracted core, with the extracted transistors.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
@@ -248,8 +248,8 @@ resonance's Q under 1; it carries only the coil's own DC drop of about 3 mV.
 Each tia has a clamp across its Rf, a diode-connected lvt NMOS from fb (the
 input side) to out, off while out sits above the input. The clamp needs the
 TIA biased. Light present while the supply comes up lifts pd to about a
-junction drop above the cathode node, over the rating, until the bias starts.
-dcoc's anti-windup
+junction drop above the cathode node, over the 1.8 V devices' rating, until
+the bias starts. dcoc's anti-windup
 compares a 1/16 replica of the main sink, gated from int, with 45 uA; as the
 sink nears the top of its range the replica's drain falls and turns on a
 small pull-down on the integrator's non-inverting input, so the OTA holds int
